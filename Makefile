@@ -6,17 +6,11 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 SPIRAL  := build/rantank_spiral.spice
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all build schematics test wake clean
+.PHONY: all build test wake clean
 
 all: build wake
 
 build: $(NETLIST) $(SPIRAL)
-
-# schematics from their SPICE sources
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.spice tools/sp2sch.py
-	python3 tools/sp2sch.py $< $@
 
 # xschem needs its folder under HOME
 build/netlist/%.spice: xschem/%.sch

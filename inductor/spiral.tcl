@@ -204,6 +204,14 @@ proc spiral::positive {option value} {
     return [expr {double($value)}]
 }
 
+proc spiral::not_negative {option value} {
+    if {![string is double -strict $value]
+        || [catch {expr {$value >= 0 && $value < Inf}} ok] || !$ok} {
+        fail "$option must be zero or a positive number, got '$value'"
+    }
+    return [expr {double($value)}]
+}
+
 proc spiral::parse {argv} {
     set known {-turns -width -spacing -inner -out -tank-freq -tank-cap}
     set options [dict create]
@@ -245,10 +253,16 @@ proc spiral::parse {argv} {
         if {![dict exists $options $option]} {
             fail "missing $option"
         }
-        dict set options $option [positive $option [dict get $options $option]]
+        set check [expr {$option eq "-spacing" ? "not_negative" : "positive"}]
+        dict set options $option [$check $option [dict get $options $option]]
     }
     if {[dict exists $options -turns] && [dict get $options -turns] < 1} {
         fail "-turns must be at least 1, got '[dict get $options -turns]'"
+    }
+    # turns that touch are one conductor
+    if {[dict exists $options -spacing] && [dict get $options -spacing] == 0
+        && [dict get $options -turns] > 1} {
+        fail "-spacing 0 needs -turns 1, got [dict get $options -turns] turns"
     }
     if {[dict exists $options -out] && [string trim [dict get $options -out]] eq ""} {
         fail "-out needs a file name"

@@ -69,6 +69,24 @@ test reject-option {unknown option rejected} -body {
     list [expr {$exit != 0}] [expr {$err ne ""}]
 } -result {1 1}
 
+# spacing: zero for one turn, never negative
+test spacing-zero-one-turn {one turn needs no spacing} -body {
+    lassign [run -turns 1 -width 5 -spacing 0 -inner 16.0] exit out
+    list $exit [figure $out inductance_ph]
+} -result {0 67.5416}
+
+test spacing-zero-turns {zero spacing rejected for several turns} -body {
+    set file [file join $scratch out_touching.spice]
+    lassign [run -turns 3 -width 10 -spacing 0 -inner 57 -out $file] exit out err
+    list [expr {$exit != 0}] [regexp -- {-spacing} $err] [file exists $file]
+} -result {1 1 0}
+
+test spacing-negative {negative spacing rejected} -body {
+    set file [file join $scratch out_spacing.spice]
+    lassign [run -turns 1 -width 5 -spacing -1 -inner 16 -out $file] exit out err
+    list [expr {$exit != 0}] [regexp -- {-spacing} $err] [file exists $file]
+} -result {1 1 0}
+
 # written model
 test model-ports {model has its ports and the kit's top-metal resistor} -body {
     set file [file join $scratch model.spice]
