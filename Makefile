@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # Makefile                                    Build and test rantank
 # ----------------------------------------------------------------------------
-CELLS   := rantank_bias rantank_core rantank_detector rantank_comparator
+CELLS   := rantank_bias rantank_core rantank_detector rantank_comparator \
+           rantank_buffer rantank_buffer_load rantank_clkgate
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 SPIRAL  := build/rantank_spiral.spice
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -10,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 
 all: build wake
 
-build: $(NETLIST) $(SPIRAL)
+build: $(NETLIST) $(SPIRAL) seq
 
 # xschem needs its folder under HOME
 build/netlist/%.spice: xschem/%.sch
@@ -28,6 +29,7 @@ wake: build
 
 test: build
 	tclsh tests/spiral.test
+	tclsh tests/release.test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -37,3 +39,48 @@ test: build
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- sequencer
+
+SEQ_KIT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_LIB   := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELLS := $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice
+SEQ_AVOID := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+
+.PHONY: seq seq-test
+
+seq: build/rantank_seq.vvp build/rantank_seq_gates.spice
+
+# RTL for d_cosim
+build/rantank_seq.vvp: rtl/rantank_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# gate-level view on kit cells
+SEQ_SYNTH = read_slang $<; \
+    synth -top rantank_seq -flatten; \
+    dfflibmap $(SEQ_AVOID) -liberty $(SEQ_LIB); \
+    abc $(SEQ_AVOID) -liberty $(SEQ_LIB); \
+    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+    opt_clean -purge; \
+    tee -q -o build/rantank_seq_gates.stat stat -liberty $(SEQ_LIB); \
+    write_verilog -noattr -noexpr -nohex -nodec $@
+
+# abc hangs where TERM is unset or dumb or TMPDIR is long
+build/rantank_seq_gates.v: rtl/rantank_seq.sv
+	@mkdir -p build
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/rantank_seq_gates.log -p '$(SEQ_SYNTH)'
+
+build/rantank_seq_gates.spice: build/rantank_seq_gates.v tools/gates2spice.tcl
+	tclsh tools/gates2spice.tcl $< $(SEQ_CELLS) $@
+
+# self-checking bench
+seq-test:
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o build/seq/rantank_seq_tb.vvp bench/seq/rantank_seq_tb.sv rtl/rantank_seq.sv
+	vvp -n build/seq/rantank_seq_tb.vvp > build/seq/rantank_seq_tb.txt; \
+	    status=$$?; grep -E '^(FAIL|failures =|unknown_outputs =)' build/seq/rantank_seq_tb.txt; \
+	    test $$status -eq 0 \
+	    && grep -qx 'failures = 0' build/seq/rantank_seq_tb.txt \
+	    && grep -qx 'unknown_outputs = 0' build/seq/rantank_seq_tb.txt \
+	    || { echo "seq-test: sequencer bench failed, see build/seq/rantank_seq_tb.txt"; exit 1; }

@@ -2,52 +2,46 @@ wake: EN to READY from the power-down operating point
 * ----------------------------------------------------------------------------
 * wake.sp                                     Wake time and tank amplitude
 * ----------------------------------------------------------------------------
+.include ../netlist/rantank.spice
 .include ../build/rantank_spiral.spice
 
-* supply and reference
-Vdd     vdd    0      {vdd}
-Iref0   mir    0      100u
-XPM0    mir    mir    vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
-XPM1    iref   mir    vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+* supplies
+Vdd     vdd     0       {vdd}
+Vref    vref    0       {vdd}
 
-* enable through kit cells
-Ven     enin   0      pwl(0 0 5n 0 5.1n {vdd})
-Ren     enin   ens    100
-XE1     ens    0 0 vdd vdd enb  sky130_fd_sc_hd__inv_2
-XE2     enb    0 0 vdd vdd en   sky130_fd_sc_hd__inv_2
+* reference current from the bench's own supply
+Iref0   mir     0       100u
+XPM0    mir     mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+XPM1    iref    mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
 
-* bank code 8
-Vc3     c3in   0      {vdd}
-Rc3     c3in   c3     100
-Vc2     c2     0      0
-Vc1     c1     0      0
-Vc0     c0     0      0
+* EN through 100 ohm
+Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd})
+Ren     enin    en      100
 
-* analog blocks
-Xbias   en enb iref vtail vbdet vbcmp biasok vdd 0                  rantank_bias
-Xcore   tp tn vtail biasok c3 c2 c1 c0 vdd 0                       rantank_core
-Xdet    tp tn biasok vbdet vpk vref vdd 0                          rantank_detector
-Xcmp    vpk vref biasok vbcmp ready vdd 0                          rantank_comparator
-Xspiral tp tn 0                                                    rantank_spiral
+* bank code 8, gate held closed by a kit cell as the reset sequencer holds it
+Vhi     hi      0       {vdd}
+Rc3     hi      c3      1k
+Rc2     0       c2      1k
+Rc1     0       c1      1k
+Rc0     0       c0      1k
+XGL     hi      0 0 vdd vdd gate_en  sky130_fd_sc_hd__inv_1
 
-* estimated loads: buffer inputs and tank wiring
-Cbufp   tp     0      40f
-Cbufn   tn     0      40f
-Cwire   tp     tn     30f
-Cready  ready  0      10f
+* analog part of the macro with its wire loads
+Xdut    en iref c3 c2 c1 c0 gate_en ready clk eni vdd vdd vdd vdd vdd vdd vdd vdd 0  rantank_analog
+Cclk    clk     0       50f
 
 * 50 uV differential imbalance at the EN edge
-Ikick   0      tp     pwl(0 0 5n 0 5.01n 0.215u 6n 0.215u 6.01n 0)
+Ikick   0       xdut.tp pwl(0 0 5n 0 5.01n 0.215u 6n 0.215u 6.01n 0)
 
-.save v(tp) v(tn) v(en) v(biasok) v(ready) v(xcore.ns)
+.save v(xdut.tp) v(xdut.tn) v(en) v(xdut.biasok) v(ready) v(xdut.xcore.ns)
 
 .control
 tran 5p 80n
-let vd = v(tp) - v(tn)
+let vd = v(xdut.tp) - v(xdut.tn)
 
 * wake timing
 meas tran t_en  when v(en)=0.9 rise=1
-meas tran t_bok when v(biasok)=0.9 rise=1
+meas tran t_bok when v(xdut.biasok)=0.9 rise=1
 meas tran t_rdy when v(ready)=0.9 rise=1
 let t_ready_ns = (t_rdy - t_en) * 1e9
 let t_bias_ns  = (t_bok - t_en) * 1e9
@@ -72,7 +66,7 @@ let f_error_at_ready_pct = abs(f_ready - f_settled) / f_settled * 100
 let f_settled_ghz = f_settled * 1e-9
 
 * headroom and start-up
-meas tran tail_vds_v avg v(xcore.ns) from=75n to=80n
+meas tran tail_vds_v avg v(xdut.xcore.ns) from=75n to=80n
 meas tran vdiff_at_biasok_v find vd at=$&t_bok
 
 echo "t_ready_ns = $&t_ready_ns"

@@ -15,18 +15,18 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=biasok}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 T {reference diode behind its switch} 0 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 160 0 0 {name=MSW L=0.15 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MSW L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 130.0 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 80.0 160.0 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 120.0 190.0 0 1 {name=l3 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 120.0 160.0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {opens the IREF pin in power-down} 260 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 320 0 0 {name=MSP L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {standard threshold: IREF pin at VDD across it in power-down} 260 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 320 0 0 {name=MSP L=0.15 W=20 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120.0 350.0 0 1 {name=l5 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 80.0 320.0 0 0 {name=l6 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 120.0 290.0 0 1 {name=l7 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 120.0 320.0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {PMOS half, the NMOS alone starves at ss and -40 C} 260 310 0 0 0.25 0.25 {}
+T {hvt PMOS half, the NMOS alone starves at ss and -40 C} 260 310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 480 0 0 {name=MD L=0.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 450.0 0 1 {name=l9 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 80.0 480.0 0 0 {name=l10 sig_type=std_logic lab=vtail}

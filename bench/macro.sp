@@ -1,0 +1,64 @@
+macro: whole macro woken twice, EN to READY and the clock release
+* ----------------------------------------------------------------------------
+* macro.sp                          Whole macro, two wakes with a sleep between
+* ----------------------------------------------------------------------------
+.include ../netlist/rantank.spice
+.include ../netlist/rantank_seq_cosim.spice
+.include ../build/rantank_spiral.spice
+
+* supplies
+Vdd     vdd     0       {vdd}
+Vref    vref    0       {vdd}
+
+* reference current from the bench's own supply
+Iref0   mir     0       100u
+XPM0    mir     mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+XPM1    iref    mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+
+* EN: wake, sleep 60 ns, wake again
+Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 150n {vdd} 150.1n 0 210n 0 210.1n {vdd})
+Ren     enin    en      100
+
+* REFCLK at 32 MHz, phase unrelated to EN
+Vrc     rcin    0       pulse(0 {vdd} 7n 0.5n 0.5n 15.125n 31.25n)
+Rrc     rcin    refclk  50
+
+* bank code 7, TCOUNT 4
+Vhi     hi      0       {vdd}
+Rc3     0       c3      1k
+Rc2     hi      c2      1k
+Rc1     hi      c1      1k
+Rc0     hi      c0      1k
+Rt3     0       t3      1k
+Rt2     hi      t2      1k
+Rt1     0       t1      1k
+Rt0     0       t0      1k
+
+Xdut    vdd 0 en iref c3 c2 c1 c0 t3 t2 t1 t0 refclk ready clk timeout  rantank
+Cclk    clk     0       50f
+
+.save v(en) v(ready) v(clk) v(vdd) i(vdd) v(timeout)
+
+* ngspice can stop with a too small time step at a source edge in decks of
+* kit cells; a smaller charge tolerance lets it through.
+.option chgtol=1e-16
+
+.control
+tran 5p 345n
+
+* trace for the release figures
+let en    = v(en)
+let ready = v(ready)
+let clk   = v(clk)
+let vdd   = v(vdd)
+let idd   = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata macro.txt en ready clk vdd idd
+
+* TIMEOUT must stay low
+meas tran timeout_max_v max v(timeout)
+echo "timeout_max_v = $&timeout_max_v"
+.endc
+
+.end

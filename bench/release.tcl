@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# release.tcl                          Wake and release figures from a trace
+# ----------------------------------------------------------------------------
+# Reads a wrdata file whose columns are time en ready clk vdd idd, with idd the
+# current drawn from the supply (positive). Every EN rise starts a wake that
+# lasts until the next EN fall. Prints the worst of all wakes.
+
+namespace eval release {
+    variable columns {time en ready clk vdd idd}
+    variable cycles  8
+}
+
+proc release::fail {message} {
+    return -code error -errorcode RELEASE $message
+}
+
+# ---------------------------------------------------------------- reading
+
+proc release::read_trace {path} {
+    variable columns
+    if {![file readable $path]} {
+        fail "cannot read trace '$path'"
+    }
+    set f [open $path]
+    set header [gets $f]
+    set names [regexp -all -inline {\S+} $header]
+    set index [dict create]
+    foreach name $columns {
+        set i [lsearch -exact $names $name]
+        if {$i < 0} {
+            close $f
+            fail "trace '$path' has no column '$name' (header: $header)"
+        }
+        dict set index $name $i
+    }
+
+    set trace [dict create]
+    foreach name $columns {
+        dict set trace $name {}
+    }
+    set line_number 1
+    while {[gets $f line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            close $f
+            fail "trace '$path' line $line_number has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $columns {
+            set value [lindex $fields [dict get $index $name]]
+            if {![string is double -strict $value]} {
+                close $f
+                fail "trace '$path' line $line_number: '$value' is not a number"
+            }
+            dict lappend trace $name $value
+        }
+    }
+    close $f
+    if {[llength [dict get $trace time]] < 2} {
+        fail "trace '$path' holds fewer than two samples"
+    }
+    return $trace
+}
+
+# ---------------------------------------------------------------- crossings
+
+# times where a column crosses half the supply in one direction
+proc release::crossings {trace name direction} {
+    set times [dict get $trace time]
+    set values [dict get $trace $name]
+    set supply [dict get $trace vdd]
+    set result {}
+    set previous_low [expr {[lindex $values 0] < [lindex $supply 0] / 2.0}]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set level [expr {[lindex $supply $i] / 2.0}]
+        set value [lindex $values $i]
+        set low [expr {$value < $level}]
+        if {$low == $previous_low} {
+            continue
+        }
+        set previous_low $low
+        if {($direction eq "rise") == $low} {
+            continue
+        }
+        set t0 [lindex $times [expr {$i - 1}]]
+        set v0 [lindex $values [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($value - $v0)}]
+    }
+    return $result
+}
+
+proc release::first_after {times start stop} {
+    foreach t $times {
+        if {$t > $start && $t < $stop} {
+            return $t
+        }
+    }
+    return ""
+}
+
+proc release::between {times start stop} {
+    set result {}
+    foreach t $times {
+        if {$t >= $start && $t < $stop} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+# supply energy from start to stop, trapezoids over the samples
+proc release::energy {trace start stop} {
+    set times [dict get $trace time]
+    set supply [dict get $trace vdd]
+    set current [dict get $trace idd]
+    set total 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $start || $t0 >= $stop} {
+            continue
+        }
+        set p0 [expr {[lindex $supply [expr {$i - 1}]] * [lindex $current [expr {$i - 1}]]}]
+        set p1 [expr {[lindex $supply $i] * [lindex $current $i]}]
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        set total [expr {$total + ($p0 + $p1) / 2.0 * ($b - $a)}]
+    }
+    return $total
+}
+
+# ---------------------------------------------------------------- wakes
+
+proc release::wake {trace enable stop number} {
+    variable cycles
+    set ready [first_after [crossings $trace ready rise] $enable $stop]
+    if {$ready eq ""} {
+        fail "wake $number: no READY rise between EN rise and EN fall"
+    }
+    set rises [between [crossings $trace clk rise] $enable $stop]
+    set falls [between [crossings $trace clk fall] $enable $stop]
+    if {[llength $rises] == 0} {
+        fail "wake $number: no CLK edge between EN rise and EN fall"
+    }
+    set first [lindex $rises 0]
+    if {[llength $rises] < $cycles + 1} {
+        fail "wake $number: [expr {[llength $rises] - 1}] whole CLK cycles, $cycles needed"
+    }
+
+    set duties {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set rise [lindex $rises $k]
+        set next [lindex $rises [expr {$k + 1}]]
+        set fall [first_after $falls $rise $next]
+        if {$fall eq ""} {
+            fail "wake $number: CLK cycle [expr {$k + 1}] has no falling edge"
+        }
+        lappend duties [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
+    }
+
+    return [dict create \
+        t_ready_ns       [expr {($ready - $enable) * 1e9}] \
+        release_lag_ns   [expr {($first - $ready) * 1e9}] \
+        release_duty_pct [worst_duty $duties] \
+        t_clk_ns         [expr {($first - $enable) * 1e9}] \
+        e_wake_pj        [expr {[energy $trace $enable $first] * 1e12}]]
+}
+
+# the duty farthest from 50 %, with its sign
+proc release::worst_duty {duties} {
+    set worst [lindex $duties 0]
+    foreach duty $duties {
+        if {abs($duty - 50.0) > abs($worst - 50.0)} {
+            set worst $duty
+        }
+    }
+    return $worst
+}
+
+proc release::figures {trace} {
+    set enables [crossings $trace en rise]
+    set disables [crossings $trace en fall]
+    if {[llength $enables] == 0} {
+        fail "no EN rise in the trace"
+    }
+    set end [lindex [dict get $trace time] end]
+
+    set wakes {}
+    set number 0
+    foreach enable $enables {
+        incr number
+        set stop [first_after $disables $enable Inf]
+        if {$stop eq ""} {
+            set stop $end
+        }
+        lappend wakes [wake $trace $enable $stop $number]
+    }
+
+    # worst over the wakes
+    set result [dict create wakes [llength $wakes]]
+    foreach {name pick} {t_ready_ns max release_lag_ns min t_clk_ns max e_wake_pj max} {
+        set values {}
+        foreach w $wakes {
+            lappend values [dict get $w $name]
+        }
+        dict set result $name [tcl::mathfunc::$pick {*}$values]
+    }
+    set duties {}
+    foreach w $wakes {
+        lappend duties [dict get $w release_duty_pct]
+    }
+    dict set result release_duty_pct [worst_duty $duties]
+    return $result
+}
+
+# ---------------------------------------------------------------- command
+
+proc release::main {argv} {
+    if {[llength $argv] != 1} {
+        fail "usage: tclsh release.tcl TRACE"
+    }
+    set result [figures [read_trace [lindex $argv 0]]]
+    puts "wakes = [dict get $result wakes]"
+    foreach name {t_ready_ns release_lag_ns release_duty_pct t_clk_ns e_wake_pj} {
+        puts "$name = [format %.4f [dict get $result $name]]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {release::main $argv} message]} {
+        puts stderr "release: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,266 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rantank_buffer.sch                  LO buffer with duty-cycle loop} 0 -240 0 0 0.5 0.5 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=tp}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=enb}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=vbp}
+C {opin.sym} -400 160 0 0 {name=p5 lab=ck}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+T {vbp is not used: the integrator runs from its own tail resistors, on from the EN edge} -400 300 0 0 0.25 0.25 {}
+T {input coupling and bias} 0 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 160 0 0 {name=CC model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 130 0 0 {name=l1 sig_type=std_logic lab=xin}
+C {lab_pin.sym} 100 190 0 0 {name=l2 sig_type=std_logic lab=tp}
+T {60 fF, about 0.7 of the tank swing reaches xin} 260 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 100 320 0 0 {name=RB W=0.69 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 290 0 0 {name=l3 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 100 350 0 0 {name=l4 sig_type=std_logic lab=xin}
+C {lab_pin.sym} 80 320 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {5 kohm, bias pole above 300 MHz, far below the LO} 260 310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 480 0 0 {name=MXL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l6 sig_type=std_logic lab=xin}
+C {lab_pin.sym} 80 480 0 0 {name=l7 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 120 510 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 480 0 1 {name=l9 sig_type=std_logic lab=vss}
+T {input held low in power-down} 260 470 0 0 0.25 0.25 {}
+T {input and sizing inverters} 0 660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 760 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 730 0 1 {name=l10 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 80 760 0 0 {name=l11 sig_type=std_logic lab=xin}
+C {lab_pin.sym} 120 790 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 760 0 1 {name=l13 sig_type=std_logic lab=vss}
+T {lvt pair keeps gain for a 0.27 V swing at slow, 5 nA off at fast} 260 750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 920 0 0 {name=MP1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 950 0 1 {name=l14 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 80 920 0 0 {name=l15 sig_type=std_logic lab=xin}
+C {lab_pin.sym} 120 890 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 920 0 1 {name=l17 sig_type=std_logic lab=vdd}
+T {on in power-down, so lvt is allowed} 260 910 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=MN2 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1050 0 1 {name=l18 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 80 1080 0 0 {name=l19 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 120 1110 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1080 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {light load on the input stage} 260 1070 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1240 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 1270 0 1 {name=l22 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 80 1240 0 0 {name=l23 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 120 1210 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1240 0 1 {name=l25 sig_type=std_logic lab=vdd}
+T {hvt: VDD across it in power-down, 4:1 for slow edges} 260 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l26 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 80 1400 0 0 {name=l27 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 120 1430 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1400 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {fanout of about three} 260 1390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1560 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1590 0 1 {name=l30 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 80 1560 0 0 {name=l31 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 120 1530 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1560 0 1 {name=l33 sig_type=std_logic lab=vdd}
+T {on in power-down, so standard threshold} 260 1550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1720 0 0 {name=MN4 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1690 0 1 {name=l34 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 80 1720 0 0 {name=l35 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 120 1750 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1720 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {30 fF of clock gate and the replica NAND} 260 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1880 0 0 {name=MP4 L=0.15 W=14 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 1910 0 1 {name=l38 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 80 1880 0 0 {name=l39 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 120 1850 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1880 0 1 {name=l41 sig_type=std_logic lab=vdd}
+T {hvt: VDD across it in power-down} 260 1870 0 0 0.25 0.25 {}
+T {output stage replica} 0 2060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MRNA L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2130 0 1 {name=l42 sig_type=std_logic lab=repn}
+C {lab_pin.sym} 80 2160 0 0 {name=l43 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 120 2190 0 1 {name=l44 sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 120 2160 0 1 {name=l45 sig_type=std_logic lab=vss}
+T {copy of the clock gate NAND, ck next to the output} 260 2150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2320 0 0 {name=MRNB L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2290 0 1 {name=l46 sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 80 2320 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2350 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2320 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {gate input held high, as when CLK runs} 260 2310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2480 0 0 {name=MRPA L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 2510 0 1 {name=l50 sig_type=std_logic lab=repn}
+C {lab_pin.sym} 80 2480 0 0 {name=l51 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 120 2450 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2480 0 1 {name=l53 sig_type=std_logic lab=vdd}
+T {copy of the clock gate NAND} 260 2470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2640 0 0 {name=MRPB L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 2670 0 1 {name=l54 sig_type=std_logic lab=repn}
+C {lab_pin.sym} 80 2640 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2610 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2640 0 1 {name=l57 sig_type=std_logic lab=vdd}
+T {copy, held off} 260 2630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2800 0 0 {name=MRN1 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2770 0 1 {name=l58 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} 80 2800 0 0 {name=l59 sig_type=std_logic lab=repn}
+C {lab_pin.sym} 120 2830 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2800 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {copy of the first CLK inverter} 260 2790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2960 0 0 {name=MRP1 L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 2990 0 1 {name=l62 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} 80 2960 0 0 {name=l63 sig_type=std_logic lab=repn}
+C {lab_pin.sym} 120 2930 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2960 0 1 {name=l65 sig_type=std_logic lab=vdd}
+T {copy of the first CLK inverter} 260 2950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3120 0 0 {name=MRN2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3090 0 1 {name=l66 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 80 3120 0 0 {name=l67 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} 120 3150 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3120 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {copy of the second CLK inverter} 260 3110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3280 0 0 {name=MRP2 L=0.15 W=8.4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 3310 0 1 {name=l70 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 80 3280 0 0 {name=l71 sig_type=std_logic lab=rep1}
+C {lab_pin.sym} 120 3250 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 3280 0 1 {name=l73 sig_type=std_logic lab=vdd}
+T {copy of the second CLK inverter} 260 3270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3440 0 0 {name=MRN3 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3410 0 1 {name=l74 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 80 3440 0 0 {name=l75 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 120 3470 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3440 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {copy of the CLK driver} 260 3430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3600 0 0 {name=MRP3 L=0.15 W=19 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 3630 0 1 {name=l78 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 80 3600 0 0 {name=l79 sig_type=std_logic lab=rep2}
+C {lab_pin.sym} 120 3570 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 3600 0 1 {name=l81 sig_type=std_logic lab=vdd}
+T {copy of the CLK driver} 260 3590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3760 0 0 {name=CRL model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 3730 0 0 {name=l82 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 100 3790 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {50 fF as on CLK, a half-size replica missed CLK by 2 %} 260 3750 0 0 0.25 0.25 {}
+T {duty average and reference} 900 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=RA W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 130 0 0 {name=l84 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1000 190 0 0 {name=l85 sig_type=std_logic lab=vavg}
+C {lab_pin.sym} 980 160 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {10 kohm, ripple stays within the OTA input range} 1160 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=CA model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 290 0 0 {name=l87 sig_type=std_logic lab=vavg}
+C {lab_pin.sym} 1000 350 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {30 fF, averaging pole near 450 MHz} 1160 310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 480 0 0 {name=RR1 W=0.69 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 450 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 510 0 0 {name=l90 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 980 480 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {140 kohm, matches XRR2} 1160 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 640 0 0 {name=RR2 W=0.69 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 610 0 0 {name=l92 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1000 670 0 0 {name=l93 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 980 640 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {half supply, 6 uA} 1160 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MRS L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 1 {name=l95 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 980 800 0 0 {name=l96 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 830 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {divider cut in power-down, 0.1 % of its resistance} 1160 790 0 0 0.25 0.25 {}
+T {integrator} 900 980 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 1080 0 0 {name=MH L=0.15 W=6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 1110 0 1 {name=l99 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 980 1080 0 0 {name=l100 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 1050 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1080 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {hvt header, wide for the trip-point copy} 1160 1070 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1240 0 0 {name=MHL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1210 0 1 {name=l103 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 980 1240 0 0 {name=l104 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 1270 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1240 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {local supply held low in power-down} 1160 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1400 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 1 {name=l107 sig_type=std_logic lab=da}
+C {lab_pin.sym} 980 1400 0 0 {name=l108 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1020 1430 0 1 {name=l109 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1020 1400 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {lvt keeps the tail resistors in headroom at slow} 1160 1390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1560 0 0 {name=M2 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 1 {name=l111 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 980 1560 0 0 {name=l112 sig_type=std_logic lab=vavg}
+C {lab_pin.sym} 1020 1590 0 1 {name=l113 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1020 1560 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {matches XM1} 1160 1550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1720 0 0 {name=RTA W=0.69 L=76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1690 0 0 {name=l115 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1000 1750 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1720 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {36 kohm tail, on from the EN edge, gm near 25 uS} 1160 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1880 0 0 {name=RTB W=0.69 L=76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1850 0 0 {name=l118 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1000 1910 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1880 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {matches XRTA} 1160 1870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2040 0 0 {name=M3 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l121 sig_type=std_logic lab=da}
+C {lab_pin.sym} 980 2040 0 0 {name=l122 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1020 2010 0 1 {name=l123 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 2040 0 1 {name=l124 sig_type=std_logic lab=vdda}
+T {lvt for headroom, L=2 for output resistance} 1160 2030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2200 0 0 {name=M4 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 2230 0 1 {name=l125 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 980 2200 0 0 {name=l126 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1020 2170 0 1 {name=l127 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 2200 0 1 {name=l128 sig_type=std_logic lab=vdda}
+T {matches XM3} 1160 2190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2360 0 0 {name=CI model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2330 0 0 {name=l129 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1000 2390 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {300 fF, 60 degrees of margin at slow with a 0.35 V tank} 1160 2350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2520 0 0 {name=MIL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2490 0 1 {name=l131 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 980 2520 0 0 {name=l132 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 2550 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2520 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {integrator held low in power-down} 1160 2510 0 0 0.25 0.25 {}
+T {start-up precharge} 1800 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 160 0 0 {name=RST W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 130 0 0 {name=l135 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1900 190 0 0 {name=l136 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 1880 160 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {200 kohm, with XCST a precharge of about 14 ns} 2060 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=CST model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 0 {name=l138 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 1900 350 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {100 fF} 2060 310 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 1960 480 0 0 {name=XIST VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1920 480 0 0 {name=l140 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 2000 480 0 1 {name=l141 sig_type=std_logic lab=st}
+T {precharge phase, high in power-down} 2060 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 640 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 610 0 1 {name=l142 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1880 640 0 0 {name=l143 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1920 670 0 1 {name=l144 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 1920 640 0 1 {name=l145 sig_type=std_logic lab=vss}
+T {ties the integrator to the trip point during the precharge} 2060 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 800 0 0 {name=MVN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 770 0 1 {name=l146 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 1880 800 0 0 {name=l147 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 1920 830 0 1 {name=l148 sig_type=std_logic lab=fz}
+C {lab_pin.sym} 1920 800 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {half of XMN1, input tied to output} 2060 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 960 0 0 {name=MVP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 990 0 1 {name=l150 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 1880 960 0 0 {name=l151 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 1920 930 0 1 {name=l152 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1920 960 0 1 {name=l153 sig_type=std_logic lab=vdda}
+T {half of XMP1} 2060 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1120 0 0 {name=MVF L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 1090 0 1 {name=l154 sig_type=std_logic lab=fz}
+C {lab_pin.sym} 1880 1120 0 0 {name=l155 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1920 1150 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1120 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {turns the trip-point copy off after the precharge} 2060 1110 0 0 0.25 0.25 {}
