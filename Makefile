@@ -7,9 +7,9 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 SPIRAL  := build/rantank_spiral.spice
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all build test wake clean
+.PHONY: all build test wake macro clean
 
-all: build wake
+all: build macro
 
 build: $(NETLIST) $(SPIRAL) seq
 
@@ -26,6 +26,9 @@ $(SPIRAL): inductor/spiral.tcl
 
 wake: build
 	signoff sim signoff/rantank.toml wake --corner tt
+
+macro: build
+	signoff sim signoff/rantank.toml macro --corner tt
 
 test: build
 	tclsh tests/spiral.test

@@ -8,16 +8,14 @@ T {rantank_buffer.sch                  LO buffer with duty-cycle loop} 0 -240 0 
 C {ipin.sym} -400 0 0 0 {name=p1 lab=tp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=enb}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=vbp}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ck}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-T {vbp is not used: the integrator runs from its own tail resistors, on from the EN edge} -400 300 0 0 0.25 0.25 {}
 T {input coupling and bias} 0 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 160 0 0 {name=CC model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 130 0 0 {name=l1 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 100 190 0 0 {name=l2 sig_type=std_logic lab=tp}
-T {60 fF, about 0.7 of the tank swing reaches xin} 260 150 0 0 0.25 0.25 {}
+T {60 fF, three quarters of the tank swing reach xin} 260 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 100 320 0 0 {name=RB W=0.69 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 290 0 0 {name=l3 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 100 350 0 0 {name=l4 sig_type=std_logic lab=xin}
