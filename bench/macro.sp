@@ -39,10 +39,6 @@ Cclk    clk     0       50f
 
 .save v(en) v(ready) v(clk) v(vdd) i(vdd) v(timeout)
 
-* ngspice can stop with a too small time step at a source edge in decks of
-* kit cells; a smaller charge tolerance lets it through.
-.option chgtol=1e-16
-
 .control
 tran 5p 345n
 

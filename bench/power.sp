@@ -35,10 +35,6 @@ Cclk    clk     0       50f
 
 .save v(clk) i(vdd)
 
-* ngspice can stop with a too small time step at a source edge in decks of
-* kit cells; a smaller charge tolerance lets it through.
-.option chgtol=1e-16
-
 .control
 tran 5p 180n
 

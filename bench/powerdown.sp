@@ -50,10 +50,6 @@ Cclk    clk     0       50f
 
 .save i(ven_s) i(vbias) i(vcore) i(vdet) i(vcmp) i(vbuf) i(vload) i(vgate) i(vseq) i(viref) v(clk)
 
-* ngspice can stop with a too small time step at a source edge in decks of
-* kit cells; a smaller charge tolerance lets it through.
-.option chgtol=1e-16
-
 .control
 tran 100p 1350n
 

@@ -20,5 +20,5 @@ Each failure met while designing is kept below with its cause and fix, in the or
    With EN low from time zero, d_cosim sets the EN input before Icarus starts its processes, so the flip-flops saw no falling edge of their asynchronous reset and held x, and gate_en came out of its bridge at half the supply. EN now reaches the flip-flops through a combinational assignment, which Icarus evaluates once at time zero after the processes have started, and synthesis turns it back into a wire.
 
 1.4 Macro bench stopped at slow
-   The macro bench at slow stopped at 320 ns with a time step too small, at a REFCLK edge during the second wake. A smaller charge tolerance (chgtol=1e-16) lets it through, and so does Gear integration, with the same figures within 0.2 ns. The decks with kit logic and the sequencer (macro, power, powerdown) set the charge tolerance, because Gear integration damps an oscillator.
+   The macro bench at slow stopped at 320 ns with a time step too small, at a REFCLK edge during the second wake. A smaller charge tolerance (chgtol=1e-16) lets it through, and so does Gear integration, with the same figures within 0.2 ns. The sign-off configuration sets the charge tolerance for every bench, because Gear integration damps an oscillator.
 

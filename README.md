@@ -97,4 +97,4 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and the release measurement, with their cases |
 | doc/ | design review and failures |
 
-The CPU time of one `signoff run` on this machine is about 7 minutes on 8 cores. The wake bench takes 33 runs of about 1.5 minutes each, the macro bench three runs of about 2.5 minutes, the power bench one of about 2 minutes and the powerdown bench one of about 3 minutes.
+One `signoff run` takes about 7 minutes on 8 cores (406 s for its benches in the last CI run). Each of the 33 wake runs took about 28 s, each of the three macro runs 220 to 300 s, the power run 146 s and the powerdown run 230 s, each on one core.
