@@ -97,4 +97,4 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and the release measurement, with their cases |
 | doc/ | design review and failures |
 
-One `signoff run` takes about 7 minutes on 8 cores (406 s for its benches in the last CI run). Each of the 33 wake runs took about 28 s, each of the three macro runs 220 to 300 s, the power run 146 s and the powerdown run 230 s, each on one core.
+One `signoff run` takes about 7 minutes on 8 cores (406 and 467 s for its benches in the last two CI runs). Each of the 33 wake runs took about 28 s, each of the three macro runs 220 to 300 s, the power run 146 s and the powerdown run 230 s, each on one core.
