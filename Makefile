@@ -33,6 +33,12 @@ macro: build
 test: build
 	tclsh tests/spiral.test
 	tclsh tests/release.test
+	tclsh tests/tune.test
+	tclsh tests/noise.test
+	tclsh tests/duty.test
+	tclsh tests/settle.test
+	tclsh tests/bufloop.test
+	tclsh tests/sweep.test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \

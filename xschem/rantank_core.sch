@@ -49,10 +49,10 @@ C {lab_pin.sym} 120.0 1010.0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120.0 1040.0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {matches XMP1} 260 1030 0 0 0.25 0.25 {}
 T {fixed tank capacitor} 0 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CF model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100.0 1290.0 0 0 {name=l21 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 100.0 1350.0 0 0 {name=l22 sig_type=std_logic lab=tn}
-T {centres the band near code 8} 260 1310 0 0 0.25 0.25 {}
+T {band centre between codes 7 and 8 at tt} 260 1310 0 0 0.25 0.25 {}
 T {bank bit 0} 0 1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1600 0 0 {name=C0P model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100.0 1570.0 0 0 {name=l23 sig_type=std_logic lab=tp}

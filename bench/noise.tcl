@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# noise.tcl                        Phase noise estimate at 1 MHz offset
+# ----------------------------------------------------------------------------
+# ngspice has no periodic noise analysis, so this is an estimate. The noise
+# current across the tank comes from .noise at the running bias point, the
+# tank capacitance from the slope of its susceptance there, and the amplitude
+# and frequency from a transient. With a sinusoidal impulse sensitivity
+# (rms 1/sqrt 2) the phase noise is
+#   L(df) = in^2 / (4 C^2 A^2 (2 pi df)^2)
+# which is Leeson's form with Q = 2 pi f0 C Rp. Tail noise folded down from
+# 2 f0 and flicker noise carried up by the pair are not in it.
+#
+# Newton finds no operating point for the whole macro with EN high, and the
+# pseudo-transient one keeps oscillating, so the bias point is first settled
+# in a transient with the tank damped and then handed to .noise as nodesets.
+# A resistor across the tank at equal DC on both sides moves no bias.
+
+namespace eval noise {
+    variable offset   1e6
+    variable damping  20
+    variable pi       3.14159265358979
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc noise::fail {message} {
+    return -code error -errorcode NOISE $message
+}
+
+# ---------------------------------------------------------------- figures
+
+proc noise::phase_noise_dbc {in2 c_tank amp offset} {
+    variable pi
+    foreach {name value} [list in2 $in2 c_tank $c_tank amp $amp offset $offset] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            fail "$name must be a positive number, got '$value'"
+        }
+    }
+    set omega [expr {2 * $pi * $offset}]
+    return [expr {10 * log10($in2 / (4 * $c_tank**2 * $amp**2 * $omega**2))}]
+}
+
+# capacitance across the tank from two points of its susceptance
+proc noise::tank_capacitance {f1 b1 f2 b2} {
+    variable pi
+    if {$f2 == $f1} {
+        fail "susceptance taken at one frequency only"
+    }
+    return [expr {abs(($b2 - $b1) / (2 * $pi * ($f2 - $f1))) / 2}]
+}
+
+# "name = number" lines of a log, every name required
+proc noise::read_figures {path names} {
+    if {![file readable $path]} {
+        fail "cannot read log '$path'"
+    }
+    set text [read [set f [open $path]]][close $f]
+    set result [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            fail "log '$path' has no line '$name = number'"
+        }
+        if {![string is double -strict $value]} {
+            fail "log '$path': $name is '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- bias point
+
+# node voltages at the last point of an ASCII raw file
+proc noise::read_raw {path} {
+    if {![file readable $path]} {
+        fail "cannot read raw file '$path'"
+    }
+    set lines [split [read [set f [open $path]]][close $f] \n]
+
+    set count ""
+    set start [lsearch -exact $lines "Variables:"]
+    foreach line [lrange $lines 0 $start] {
+        regexp {^No\. Variables:\s*(\d+)} $line -> count
+    }
+    if {$count eq "" || $start < 0} {
+        fail "raw file '$path' has no variable list"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + $count}]] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            fail "raw file '$path': bad variable line '$line'"
+        }
+        lappend names [lindex $fields 1]
+    }
+
+    set values_at [lsearch -exact $lines "Values:"]
+    if {$values_at < 0} {
+        fail "raw file '$path' has no values"
+    }
+    set tokens [regexp -all -inline {\S+} [join [lrange $lines [expr {$values_at + 1}] end] " "]]
+    set width [expr {$count + 1}]
+    if {[llength $tokens] == 0 || [llength $tokens] % $width != 0} {
+        fail "raw file '$path' holds [llength $tokens] values, not a whole number of points of $count"
+    }
+    set last [lrange $tokens end-[expr {$count - 1}] end]
+
+    set voltages [dict create]
+    foreach name $names value $last {
+        if {![string is double -strict $value]} {
+            fail "raw file '$path': '$value' is not a number"
+        }
+        if {[string match v(* $name] && ![string match *#* $name]} {
+            dict set voltages $name $value
+        }
+    }
+    return $voltages
+}
+
+proc noise::write_nodesets {voltages path} {
+    set f [open $path w]
+    puts $f "* bias point settled with the tank damped, written by noise.tcl"
+    dict for {name value} $voltages {
+        puts $f ".nodeset $name=$value"
+    }
+    close $f
+}
+
+# ---------------------------------------------------------------- decks
+
+proc noise::deck {dir name title body} {
+    global env
+    variable root
+    set f [open [file join $dir $name.sp] w]
+    puts $f $title
+    puts $f ".include $env(SIGNOFF_HEADER)"
+    puts $f ".include $env(SIGNOFF_NETLIST)"
+    puts $f ".include [file join $root bench noise.cir]"
+    puts $f $body
+    puts $f ".end"
+    close $f
+}
+
+proc noise::simulate {dir name} {
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
+        fail "ngspice failed on $name.sp, see $log: $message"
+    }
+    return $log
+}
+
+proc noise::main {} {
+    global env
+    variable offset
+    variable damping
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            fail "$name is not set; this bench runs under signoff"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    cd $dir
+
+    # amplitude and frequency of the running oscillator
+    deck $dir wake "noise bench: settled amplitude and frequency" {
+.save v(xdut.tp) v(xdut.tn)
+.control
+tran 5p 36n
+let vd = v(xdut.tp) - v(xdut.tn)
+meas tran vd_max max vd from=30n to=36n
+meas tran vd_min min vd from=30n to=36n
+meas tran t_first when vd=0 rise=1  td=28n
+meas tran t_last  when vd=0 rise=13 td=28n
+let amp_v = (vd_max - vd_min) / 2
+let f0_hz = 12 / (t_last - t_first)
+echo "amp_v = $&amp_v"
+echo "f0_hz = $&f0_hz"
+.endc}
+    set wake [read_figures [simulate $dir wake] {amp_v f0_hz}]
+    set f0 [dict get $wake f0_hz]
+
+    # bias point with the tank damped
+    deck $dir bias "noise bench: bias point with the tank damped" "
+Rdamp xdut.tp xdut.tn $damping
+.control
+set filetype=ascii
+tran 100p 30n 29.9n
+write bias.raw
+.endc"
+    simulate $dir bias
+    write_nodesets [read_raw [file join $dir bias.raw]] [file join $dir nodesets.inc]
+
+    # susceptance and noise at the operating point, sparse solver for .noise
+    set f_low  [expr {$f0 * 0.995}]
+    set f_high [expr {$f0 * 1.005}]
+    deck $dir small "noise bench: susceptance and noise at the bias point" "
+.include nodesets.inc
+.options sparse
+.control
+op
+let offset = v(xdut.tp) - v(xdut.tn)
+echo \"dc_offset_v = \$&offset\"
+ac lin 3 $f_low $f_high
+let y = -1 / (v(xdut.tp) - v(xdut.tn))
+let b_low   = imag(y\[0\])
+let b_high  = imag(y\[2\])
+let g_mid   = real(y\[1\])
+echo \"b_low_s = \$&b_low\"
+echo \"b_high_s = \$&b_high\"
+echo \"g_net_s = \$&g_mid\"
+noise v(xdut.tp, xdut.tn) Iprobe lin 3 $f_low $f_high
+setplot noise1
+let in2 = inoise_spectrum\[1\]^2
+echo \"in2_a2hz = \$&in2\"
+.endc"
+    set small [read_figures [simulate $dir small] {dc_offset_v b_low_s b_high_s g_net_s in2_a2hz}]
+
+    # a latched pair has no small-signal tank to speak of
+    if {abs([dict get $small dc_offset_v]) > 1e-3} {
+        fail "the bias point is latched, TP - TN = [dict get $small dc_offset_v] V"
+    }
+
+    set c_tank [tank_capacitance $f_low [dict get $small b_low_s] $f_high [dict get $small b_high_s]]
+    set in2 [dict get $small in2_a2hz]
+    set amp [dict get $wake amp_v]
+    puts "pn_1mhz_dbc = [format %.2f [phase_noise_dbc $in2 $c_tank $amp $offset]]"
+    puts "f0_ghz = [format %.5f [expr {$f0 * 1e-9}]]"
+    puts "amp_v = [format %.4f $amp]"
+    puts "c_tank_pf = [format %.4f [expr {$c_tank * 1e12}]]"
+    puts "in_pa_rthz = [format %.3f [expr {sqrt($in2) * 1e12}]]"
+    puts "g_net_ms = [format %.3f [expr {[dict get $small g_net_s] * 1e3}]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {noise::main} message]} {
+        puts stderr "noise: $message"
+        exit 1
+    }
+}
