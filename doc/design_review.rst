@@ -25,7 +25,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Band near code 8 at tt, 60 fF LSB, fixed MIM sized from the pair's capacitance
      - tune bench, chosen code per corner
-     - not run; wake at code 8 gives 2.411 GHz at tt (schematic)
+     - code 7 nearest the band centre at every corner, 2.454, 2.451 and 2.448 GHz at tt, slow and fast, largest step 37.6 MHz at slow, after the fixed MIM was cut from 20 x 20 to 19.6 x 19.6 um (tune, schematic)
    * - 2
      - Complementary stack leaves 0.1 V for the tail at ss, 1.62 V, -40 C
      - high
@@ -37,19 +37,19 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Replica copy of the detector on the common-mode sense, reset and clamp released by bias-good
      - ready_amplitude on the first READY rise at every corner
-     - 0.892 V worst at fast over the mismatch run, met (wake, schematic)
+     - 0.897 V worst at fast over the mismatch run, met (wake, schematic)
    * - 4
      - Uncorrected stages skew the duty by 4 to 10 % at slow
      - high
      - Duty loop around the whole output path with a replica of the output stage
      - duty bench with mismatch, buffer_stability, release_duty
-     - release_duty 46.1 % worst at slow without mismatch (macro, schematic); duty bench with mismatch not run
+     - duty 47.95 to 52.77 % at tt and 48.91 to 52.01 % at fast over ten samples, but 45.88 to 56.08 % at slow, missed and pending; loop phase margin at least 80.5 degrees (duty and bufloop, schematic)
    * - 5
      - Asynchronous gate enable cuts the first CLK pulse
      - high
      - Two CK-domain flip-flops retime gate_en
      - release bench, gate_en swept over one CK period at slow
-     - release bench not written; a run of the clock gate alone at slow over 21 phases, outside the project benches, gave 46.4 to 50.3 %
+     - 45.96 % worst over the 21 steps, no runt (release, slow, schematic); finer runs outside the bench found a 0.1 ps window with a first cycle down to 38.6 %, pending as release_window
    * - 6
      - REFCLK clocks the sequencer's flip-flops in power-down, about 8 uA
      - high
@@ -67,13 +67,13 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Kick fired by bias-good
      - wake bench printing the tank voltage at bias-good
-     - tank at 7.9 mV when bias-good rises at tt, 31 mV at fast, so growth has already begun; READY at 18.0 ns (wake, schematic)
+     - tank at 5.2 mV when bias-good rises at tt, 35 mV at fast, so growth has already begun; READY at 18.0 ns (wake, schematic)
    * - 9
      - Threshold window closes at 85 C
      - high
      - Tail near 4.6 mA, threshold near 0.6 V, mismatch at every corner
-     - ready_amplitude_mismatch at every corner
-     - met at every corner, least 0.892 V at fast (wake, schematic)
+     - ready_amplitude_mismatch at every corner, threshold bench with mismatch
+     - ready_amplitude_mismatch met at every corner (wake, schematic); static rising threshold 0.815 V at most at fast against a least settled amplitude of 0.917 V (threshold and wake, fast, schematic)
    * - 10
      - TIMEOUT from the reset release misses a READY that meets 120 ns
      - medium
@@ -85,7 +85,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Retiming flip-flops and latch cleared while EN is low
      - macro bench, two wakes, release_order the worse of the two
-     - both wakes of the macro bench release after READY, 78.0 ns least lag at slow (schematic)
+     - both wakes of the macro bench release after READY, 77.8 ns least lag at slow (schematic)
    * - 12
      - The and2 adds a partial REFCLK edge at EN and flags a READY that meets TCOUNT
      - high
@@ -96,8 +96,8 @@ The plan was read against the specification by reviewers with no part in it, in 
      - Threshold with offset can exceed a settled amplitude that passes
      - high
      - Highest rising threshold 0.1 V below the least settled amplitude, wake time with mismatch
-     - threshold bench with mismatch; wake_time_mismatch, settled_over_threshold
-     - wake_time_mismatch 22.0 ns worst at slow (wake, schematic); threshold bench not run
+     - threshold bench with mismatch; wake_time_mismatch, settled_over_threshold, threshold_margin, threshold_floor
+     - margin split at 0.866 V and met at every corner, by about 1 mV at fast; threshold_floor missed at slow (0.495 V), pending (threshold and wake, schematic)
    * - 14
      - Detector header leaks 0.93 uA in power-down at fast
      - high
@@ -109,31 +109,31 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Own flip-flops sized at slow
      - release bench at slow
-     - release bench not written; flip-flop clock to Q 124 ps median at slow in a run of the clock gate alone
+     - release_sweep met, 45.96 % (release, slow, schematic); the masters need nearly the whole CK-low phase at slow, which opens the window of finding 5's result
    * - 16
      - Bench reference counted as macro current
      - medium
      - Reference on its own supply
      - power and powerdown benches
-     - power and powerdown take the reference from a supply of its own, 6.34 mA at tt
+     - power and powerdown take the reference from a supply of its own, 6.35 mA at tt
    * - 17
      - Standard PMOS with VDD across them leak past the budget
      - high
      - hvt for every such PMOS, or an hvt header
      - powerdown bench with the split per block
-     - 60.4 nA in all, split by block (powerdown, fast, schematic)
+     - 60.5 nA in all, split by block (powerdown, fast, schematic)
    * - 18
      - Power-down bench cannot see an IREF switch left closed
      - high
      - Power-down figure is the VDD pin plus the IREF pin
      - powerdown bench
-     - VDD pin plus IREF pin, 60.4 nA (powerdown, fast, schematic)
+     - VDD pin plus IREF pin, 60.5 nA (powerdown, fast, schematic)
    * - 19
      - CLK leaves 109 to 157 ns after EN
      - high
      - Synchroniser and gate flip-flop reset by EN alone
      - macro bench printing EN to the first CLK edge
-     - EN to the first CLK edge 112.0 ns worst, READY to CLK 78.0 to 80.0 ns (macro, schematic); gate within three periods in the seq bench
+     - EN to the first CLK edge 112.0 ns worst, READY to CLK 77.8 to 79.8 ns (macro, schematic); gate within three periods in the seq bench
    * - 20
      - A late-READY test contradicts finding 12
      - medium
@@ -145,9 +145,40 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Crossing run of wake and threshold there
      - crossing run
-     - not run
+     - wake at ff, 1.98 V, 85 C, high resistor and capacitor corner: settled 0.613 V and no READY, pending as crossing_fast_rhigh; at ff, 1.62 V, 85 C READY at 18.3 ns (wake, nominal, schematic); threshold bench not run at the crossings
 
 2 Cases of the second review
 ----------------------------
 
-Three cases were raised on the plan after the second review. The first is finding 11 and is covered by the two wakes of the macro bench, with the clock gate's flip-flops and latch cleared while EN is low. The second is finding 13, whose project rows wake_time_mismatch and settled_over_threshold run now, while the threshold bench that splits the 0.1 V margin is still pending. The third is finding 12, fixed in the sequencer by deciding TIMEOUT at the (TCOUNT + 4)th gated edge and covered by the sequencer bench, which includes the and2 and sweeps the EN rise over a whole REFCLK period.
+Three cases were raised on the plan after the second review. The first is finding 11. It is fixed, because the clock gate's flip-flops and latch are cleared while EN is low, and the two wakes of the macro bench cover it. The second is finding 13. It still stands in part: the threshold bench and its rows run with ten mismatch samples at every corner, and the margin between the highest rising threshold and the least settled amplitude holds at each corner, but only by about 1 mV at fast, a slow sample has its threshold below 0.5 V, and at the crossing of fast transistors with the high resistor corner READY never rises. Those three are on the pending list. The third is finding 12. It is fixed in the sequencer by deciding TIMEOUT at the (TCOUNT + 4)th gated edge, and the sequencer bench covers it with the and2 included and the EN rise swept over a whole REFCLK period.
+
+3 Threshold margin
+------------------
+
+The 0.1 V of margin between the READY threshold and the settled amplitude is split at one amplitude, 0.866 V, because the threshold and wake benches share no results. The table below gives the figures it was chosen from, each the extreme of ten mismatch samples (threshold and wake benches, schematic, `signoff run signoff/rantank.toml`). The thresholds are static, extrapolated from two ramp rates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest rising threshold (V)
+     - Lowest rising threshold (V)
+     - Least hysteresis (mV)
+     - Least settled amplitude (V)
+   * - tt
+     - 0.744
+     - 0.603
+     - 1.7
+     - 0.963
+   * - slow
+     - 0.641
+     - 0.495
+     - 6.9
+     - 1.058
+   * - fast
+     - 0.815
+     - 0.676
+     - 0.63
+     - 0.917
+
+The split leaves 1 mV at fast on each side, so threshold_margin holds the rising threshold at or below 0.816 V and settled_over_threshold the settled amplitude at or above 0.916 V. threshold_floor holds the rising threshold at or above 0.5 V, so that READY never rises below the amplitude that the specification allows, and threshold_hysteresis holds the hysteresis at or above 1 mV, twice the shift that the bench's time step gives a threshold.
