@@ -138,7 +138,7 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and of every measurement script, with their cases |
 | doc/ | design review and failures |
 
-One `signoff run` took 18.2 minutes on 8 cores in the last CI run (1094 s for its benches, 124 CPU-minutes). The table below gives what each bench cost in that run, each run on one core while the others ran beside it.
+One `signoff run` took 17 to 18 minutes on 8 cores in the last two CI runs (1094 and 1012 s for its benches, 124 and 113 CPU-minutes). The table below gives what each bench cost in the first of them, each run on one core while the others ran beside it.
 
 | Bench | Runs | Time per run (s) | CPU (min) |
 |---|---|---|---|
