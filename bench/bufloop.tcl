@@ -113,8 +113,7 @@ wrdata @TRACE@ va vb
 
 proc bufloop::read_trace {path} {
     variable columns
-    set release::columns $columns
-    if {[catch {release::read_trace $path} trace]} {
+    if {[catch {release::read_trace $path $columns} trace]} {
         fail $trace
     }
     return $trace

@@ -19,8 +19,7 @@ proc duty::fail {message} {
 
 proc duty::read_trace {path} {
     variable columns
-    set release::columns $columns
-    if {[catch {release::read_trace $path} trace]} {
+    if {[catch {release::read_trace $path $columns} trace]} {
         fail $trace
     }
     return $trace
@@ -30,18 +29,10 @@ proc duty::figures {trace} {
     variable cycles
     set rises [release::crossings $trace clk rise]
     set falls [release::crossings $trace clk fall]
-    if {[llength $rises] < $cycles + 1} {
-        fail "[expr {max(0, [llength $rises] - 1)}] whole CLK cycles in the trace, $cycles needed"
-    }
 
     set duties {}
-    for {set k 0} {$k + 1 < [llength $rises]} {incr k} {
-        set rise [lindex $rises $k]
-        set next [lindex $rises [expr {$k + 1}]]
-        set fall [release::first_after $falls $rise $next]
-        if {$fall eq ""} {
-            fail "CLK cycle [expr {$k + 1}] has no falling edge"
-        }
+    foreach edges [release::cycle_edges $rises $falls $cycles] {
+        lassign $edges rise fall next
         lappend duties [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
     }
 

@@ -16,8 +16,11 @@ proc release::fail {message} {
 
 # ---------------------------------------------------------------- reading
 
-proc release::read_trace {path} {
-    variable columns
+# columns default to the macro bench's
+proc release::read_trace {path {columns ""}} {
+    if {$columns eq ""} {
+        set columns $::release::columns
+    }
     if {![file readable $path]} {
         fail "cannot read trace '$path'"
     }
@@ -102,6 +105,29 @@ proc release::first_after {times start stop} {
     return ""
 }
 
+# rise, fall and next rise of the first count whole CLK cycles, or of every
+# whole cycle when count is empty, with at least least cycles required
+proc release::cycle_edges {rises falls least {count ""} {prefix ""}} {
+    set whole [expr {max(0, [llength $rises] - 1)}]
+    if {$whole < $least} {
+        fail "${prefix}$whole whole CLK cycles, $least needed"
+    }
+    if {$count eq ""} {
+        set count $whole
+    }
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [lindex $rises $k]
+        set next [lindex $rises [expr {$k + 1}]]
+        set fall [first_after $falls $rise $next]
+        if {$fall eq ""} {
+            fail "${prefix}CLK cycle [expr {$k + 1}] has no falling edge"
+        }
+        lappend result [list $rise $fall $next]
+    }
+    return $result
+}
+
 proc release::between {times start stop} {
     set result {}
     foreach t $times {
@@ -147,18 +173,10 @@ proc release::wake {trace enable stop number} {
         fail "wake $number: no CLK edge between EN rise and EN fall"
     }
     set first [lindex $rises 0]
-    if {[llength $rises] < $cycles + 1} {
-        fail "wake $number: [expr {[llength $rises] - 1}] whole CLK cycles, $cycles needed"
-    }
 
     set duties {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        set rise [lindex $rises $k]
-        set next [lindex $rises [expr {$k + 1}]]
-        set fall [first_after $falls $rise $next]
-        if {$fall eq ""} {
-            fail "wake $number: CLK cycle [expr {$k + 1}] has no falling edge"
-        }
+    foreach edges [cycle_edges $rises $falls $cycles $cycles "wake $number: "] {
+        lassign $edges rise fall next
         lappend duties [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
     }
 

@@ -20,8 +20,7 @@ proc settle::fail {message} {
 
 proc settle::read_trace {path} {
     variable columns
-    set release::columns $columns
-    if {[catch {release::read_trace $path} trace]} {
+    if {[catch {release::read_trace $path $columns} trace]} {
         fail $trace
     }
     set times [dict get $trace time]

@@ -14,8 +14,7 @@ namespace eval sweep {
 
 proc sweep::step {path} {
     variable columns
-    set release::columns $columns
-    set trace [release::read_trace $path]
+    set trace [release::read_trace $path $columns]
     set cycles $release::cycles
     set name [file tail $path]
 
@@ -28,22 +27,14 @@ proc sweep::step {path} {
     if {[llength $rises] == 0} {
         release::fail "$name: no CLK rise"
     }
-    if {[llength $rises] < $cycles + 1} {
-        release::fail "$name: [expr {[llength $rises] - 1}] whole CLK cycles, $cycles needed"
-    }
 
     # high and low phase of each released cycle
     set duties {}
     set highs {}
     set lows {}
     set periods {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        set rise [lindex $rises $k]
-        set next [lindex $rises [expr {$k + 1}]]
-        set fall [release::first_after $falls $rise $next]
-        if {$fall eq ""} {
-            release::fail "$name: CLK cycle [expr {$k + 1}] has no falling edge"
-        }
+    foreach edges [release::cycle_edges $rises $falls $cycles $cycles "$name: "] {
+        lassign $edges rise fall next
         lappend highs [expr {$fall - $rise}]
         lappend lows [expr {$next - $fall}]
         lappend periods [expr {$next - $rise}]
