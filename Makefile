@@ -7,7 +7,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 SPIRAL  := build/rantank_spiral.spice
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all build test wake macro clean
+.PHONY: all build test wake macro crossing clean
 
 all: build macro
 
@@ -29,6 +29,12 @@ wake: build
 
 macro: build
 	signoff sim signoff/rantank.toml macro --corner tt
+
+# wake at the corner crossings, outside CI; a crossing that misses a row is
+# listed in signoff/pending
+crossing: build
+	signoff sim bench/crossing.toml wake --corner fast_lowv --samples 0
+	signoff sim bench/crossing.toml wake --corner fast_rhigh --samples 0
 
 test: build
 	tclsh tests/spiral.test

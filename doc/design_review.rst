@@ -145,7 +145,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Crossing run of wake and threshold there
      - crossing run
-     - wake at ff, 1.98 V, 85 C, high resistor and capacitor corner: settled 0.613 V and no READY, pending as crossing_fast_rhigh; at ff, 1.62 V, 85 C READY at 18.3 ns (wake, nominal, schematic); threshold bench not run at the crossings
+     - wake at ff, 1.98 V, 85 C, high resistor and capacitor corner: settled 0.613 V and no READY, pending as crossing_fast_rhigh; at ff, 1.62 V, 85 C READY at 18.3 ns (wake, nominal, schematic, `make crossing`); threshold bench not run at the crossings, because its common mode is taken from the three corners
 
 2 Cases of the second review
 ----------------------------

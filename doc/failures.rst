@@ -36,4 +36,4 @@ Each failure met while designing is kept below with its cause and fix, in the or
    The threshold bench with ten mismatch samples gives static rising thresholds of 0.603 to 0.744 V at tt, 0.495 to 0.641 V at slow and 0.676 to 0.815 V at fast, a sigma near 0.05 V against the 0.08 V at 3 sigma of the budget (threshold bench, schematic). One slow sample would raise READY below 0.5 V on a slowly growing tank, and at fast the 0.1 V between the highest threshold and the least settled amplitude (0.917 V) is met with about 1 mV to spare. A hand estimate from the kit's mismatch coefficients, not simulated, puts most of the spread in the comparator's 4/0.5 lvt input pair, the 1/0.5 sink that sets the detector's offset through XRO, and the 4/0.15 followers. The static hysteresis is 1.7 to 7.4 mV at tt and only 0.63 to 2.4 mV at fast, so the comparator's hysteresis nearly vanishes there. A first attempt with an 8/1 input pair and 2/1 sinks was reverted, because the longer sinks no longer matched the 0.5 um bias diode, carried about 16 uA instead of 10 uA and raised the threshold above 0.9 V. A second attempt should keep the sinks at the diode's length and scale the pair and followers by area alone. threshold_floor and threshold_hysteresis stay on the pending list.
 
 1.9 No READY at the crossing of fast transistors and slow passives
-   The wake bench was run outside CI at ff, 1.98 V, 85 C with the high resistor and capacitor corner, the crossing of passives against transistors. The spiral's series resistance is highest there, so the tank settles at 0.613 V, and READY never rises because the rising threshold at fast is near 0.76 V (wake bench, nominal, schematic). The same bench at ff, 1.62 V, 85 C with the low corner settles at 0.892 V and gives READY at 18.3 ns. The fix needs more tail current at hot or a threshold that follows the tank's loss, and is not made yet. The case is on the pending list as crossing_fast_rhigh.
+   The wake bench was run outside CI (`make crossing`) at ff, 1.98 V, 85 C with the high resistor and capacitor corner, the crossing of passives against transistors. The spiral's series resistance is highest there, so the tank settles at 0.613 V, and READY never rises because the rising threshold at fast is near 0.76 V (wake bench, nominal, schematic). The same bench at ff, 1.62 V, 85 C with the low corner settles at 0.892 V and gives READY at 18.3 ns. The fix needs more tail current at hot or a threshold that follows the tank's loss, and is not made yet. The case is on the pending list as crossing_fast_rhigh.

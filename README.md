@@ -50,7 +50,7 @@ The table below gives every row of the locked limits and the project's own rows.
 | release_sweep (project) | 45 to 55 %, slow | | 45.96 | | release | met on the schematic |
 | wake_time_mismatch (project) | at most 120 ns, 10 samples | 19.2 | 22.0 | 19.8 | wake | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. The pending list also holds three cases found by the benches and not fixed yet: a 0.1 ps window of gate_en phase in which the first CLK cycle is short at slow (release_window), the duty cycle's spread at slow, and the crossing of fast transistors with the high resistor and capacitor corner, where the tank settles at 0.613 V and READY never rises (crossing_fast_rhigh, from a wake run outside CI). Their causes are recorded in the rantank design failures, sections 1.6 to 1.9.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. The pending list also holds three cases found by the benches and not fixed yet: a 0.1 ps window of gate_en phase in which the first CLK cycle is short at slow (release_window), the duty cycle's spread at slow, and the crossing of fast transistors with the high resistor and capacitor corner, where the tank settles at 0.613 V and READY never rises (crossing_fast_rhigh, wake bench at that crossing, `make crossing`, outside CI). Their causes are recorded in the rantank design failures, sections 1.6 to 1.9.
 
 ### 1.1 Wake and release
 
@@ -118,6 +118,7 @@ The project needs the tools of the machine it was written on: xschem, ngspice (w
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the spiral model and the sequencer's views, then runs the whole macro at tt and prints its figures |
+| `make crossing` | runs the wake bench at the corner crossings of fast transistors at 85 C with the low supply and with the high resistor and capacitor corner, outside CI |
 | `make test` | builds everything, runs the project's own tests and `signoff run` on every configuration in signoff/ |
 
 The inductor calculator is called as `tclsh inductor/spiral.tcl -turns N -width UM -spacing UM -inner UM [-out FILE]` or `tclsh inductor/spiral.tcl -tank-freq HZ -tank-cap F`, and prints one `name = value` line per figure.
