@@ -37,3 +37,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.9 No READY at the crossing of fast transistors and slow passives
    The wake bench was run outside CI (`make crossing`) at ff, 1.98 V, 85 C with the high resistor and capacitor corner, the crossing of passives against transistors. The spiral's series resistance is highest there, so the tank settles at 0.613 V, and READY never rises because the rising threshold at fast is near 0.76 V (wake bench, nominal, schematic). The same bench at ff, 1.62 V, 85 C with the low corner settles at 0.892 V and gives READY at 18.3 ns. The fix needs more tail current at hot or a threshold that follows the tank's loss, and is not made yet. The case is on the pending list as crossing_fast_rhigh.
+
+1.10 Threshold bench read the comparator's lag as hysteresis
+   The first threshold bench ramped the amplitude once at 0.83 mV/ns and took each threshold where READY crossed. Near its trip point the comparator settles in about 7 ns, so each threshold trailed the amplitude by 3 to 5 mV, and the printed hysteresis of 10 to 25 mV was mostly that lag counted twice. A row holding the hysteresis above zero could not have failed. The bench now ramps up and down twice, at 2 and 1 mV/ns, and extrapolates each threshold to a static input. The static hysteresis is 0.63 mV at fast in the worst sample, which is on the pending list (threshold bench, schematic).
