@@ -43,7 +43,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Duty loop around the whole output path with a replica of the output stage
      - duty bench with mismatch, buffer_stability, release_duty
-     - duty 47.95 to 52.77 % at tt and 48.91 to 52.01 % at fast over ten samples, but 45.88 to 56.08 % at slow, missed and pending; loop phase margin at least 80.5 degrees (duty and bufloop, schematic)
+     - duty 47.95 to 52.77 % at tt and 48.91 to 52.01 % at fast over ten samples, but 45.88 to 56.07 % at slow, missed and pending; loop phase margin at least 80.5 degrees (duty and bufloop, schematic)
    * - 5
      - Asynchronous gate enable cuts the first CLK pulse
      - high

@@ -27,7 +27,7 @@ Each failure met while designing is kept below with its cause and fix, in the or
    The first noise bench ran .noise on the whole analog part with EN high. Newton, gmin stepping and source stepping all failed, and ngspice's pseudo-transient operating point kept oscillating for more than 7 minutes without settling. The bench now settles the bias point in a 30 ns transient with 20 ohm across the tank, writes every node voltage of its last point as a nodeset, and runs .ac and .noise without the resistor. Source stepping then converges at once, with TP and TN equal to 0.1 mV, and the estimate takes about 40 s at tt (noise bench, tt, schematic).
 
 1.6 Duty cycle with mismatch at slow
-   The duty bench with ten mismatch samples gave 45.88 to 56.08 % at slow (ss, 1.62 V, -40 C), so one sample misses 55 %, while tt gave 47.95 to 52.77 % and fast 48.91 to 52.01 %. In the failing sample the loop holds its replica of the output stage at 50.68 % and the averager matches the reference to 0.2 mV, so the loop itself works. The 5.4 % between the replica and CLK builds up in the clock gate's own NAND and inverters, which the loop does not see and whose devices do not match the replica's. At slow each of these stages skews the duty by 6 to 8 % on its own, so a small mismatch moves it by 1 to 2 % per stage. The fix lies in the clock gate, with larger devices in its NAND and first two inverters and in their replica in the buffer, or a loop taken from CLK itself. It is not made yet, and duty_cycle stays on the pending list (duty bench, slow, schematic).
+   The duty bench with ten mismatch samples gave 45.88 to 56.07 % at slow (ss, 1.62 V, -40 C), so one sample misses 55 %, while tt gave 47.95 to 52.77 % and fast 48.91 to 52.01 %. In the failing sample the loop holds its replica of the output stage at 50.68 % and the averager matches the reference to 0.2 mV, so the loop itself works. The 5.4 % between the replica and CLK builds up in the clock gate's own NAND and inverters, which the loop does not see and whose devices do not match the replica's. At slow each of these stages skews the duty by 6 to 8 % on its own, so a small mismatch moves it by 1 to 2 % per stage. The fix lies in the clock gate, with larger devices in its NAND and first two inverters and in their replica in the buffer, or a loop taken from CLK itself. It is not made yet, and duty_cycle stays on the pending list (duty bench, slow, schematic).
 
 1.7 Release window at slow between the sweep's steps
    The release bench sweeps gate_en over one CK period in 20 ps steps at slow and gives 45.96 % worst, with no runt (release bench, slow, schematic). Finer runs outside the bench, between the steps at 357.2 and 357.4 ps of REFCLK delay, found a window of about 0.1 ps in which the first CLK cycle is short, down to 38.6 %. Each master latch of the retiming flip-flops needs nearly the whole CK-low phase (about 200 ps) to be written at slow, so the second flip-flop captures only if the first resolves within about 80 ps. Inside the window the second stage's output is up to 100 ps late and the gate rises at or after the CK edge. About two wakes in ten thousand at slow would see it. Widening the master keepers alone gave nothing, and a local buffer on gate_en with larger master and slave devices made the second flip-flop capture but loaded CK enough to bring the first cycle to 45.65 %. The fix needs new sizes for the masters, an input buffer and more drive in the CLK driver chain together, and is not made yet. The window is on the pending list as release_window.

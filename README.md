@@ -27,8 +27,8 @@ The table below gives every row of the locked limits and the project's own rows.
 | ready_amplitude | at least 0.5 V | 0.967 | 1.081 | 0.911 | wake | met on the schematic |
 | ready_amplitude_mismatch | at least 0.5 V, 10 samples | 0.948 | 1.064 | 0.897 | wake | met on the schematic |
 | settled_amplitude | at least 0.6 V | 0.980 | 1.076 | 0.934 | wake | met on the schematic |
-| freq_at_ready (stretch) | at most 0.2 % | 0.072 | 0.043 | 0.107 | wake | met on the schematic |
-| duty_cycle | 45 to 55 %, 10 samples | 47.95 to 52.77 | 45.88 to 56.08 | 48.91 to 52.01 | duty | missed at slow, pending |
+| freq_at_ready (stretch) | at most 0.2 % | 0.073 | 0.043 | 0.107 | wake | met on the schematic |
+| duty_cycle | 45 to 55 %, 10 samples | 47.95 to 52.77 | 45.88 to 56.07 | 48.91 to 52.01 | duty | missed at slow, pending |
 | active_current | at most 8 mA, tt | 6.35 | | | power | met on the schematic |
 | powerdown_current | at most 2 uA, fast | | | 0.060 | powerdown | met on the schematic |
 | main_typical | at most 120 ns, tt | 17.9 | | | macro | met on the schematic |
@@ -94,7 +94,7 @@ The duty, bufstart and bufloop benches run the whole analog part at code 7 with 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Duty, ten samples (%) | 47.95 to 52.77 | 45.88 to 56.08 | 48.91 to 52.01 |
+| Duty, ten samples (%) | 47.95 to 52.77 | 45.88 to 56.07 | 48.91 to 52.01 |
 | Phase margin (deg) | 84.4 | 80.5 | 83.6 |
 | Loop crossover (MHz) | 15.1 | 16.9 | 20.6 |
 | EN to bias within 10 mV (ns) | 26.3 | 20.7 | 13.6 |
@@ -139,7 +139,7 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and of every measurement script, with their cases |
 | doc/ | design review and failures |
 
-One `signoff run` took 17 to 18 minutes on 8 cores in the last two CI runs (1094 and 1012 s for its benches, 124 and 113 CPU-minutes). The table below gives what each bench cost in the first of them, each run on one core while the others ran beside it.
+One `signoff run` took 17 to 19.5 minutes on 8 cores in the last three CI runs (1094, 1012 and 1154 s for its benches, 113 to 124 CPU-minutes), close to the 20 minutes that CI is held to. The table below gives what each bench cost in the first of them, each run on one core while the others ran beside it.
 
 | Bench | Runs | Time per run (s) | CPU (min) |
 |---|---|---|---|
