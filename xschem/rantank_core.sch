@@ -16,12 +16,12 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=code0}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 T {tail current source} 0 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MT L=0.5 W=460 nf=46 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MT L=0.5 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 130.0 0 1 {name=l1 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 80.0 160.0 0 0 {name=l2 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 120.0 190.0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120.0 160.0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {46 copies of the bias diode for 4.6 mA} 260 150 0 0 0.25 0.25 {}
+T {60 copies of the bias diode for 6.0 mA} 260 150 0 0 0.25 0.25 {}
 T {cross-coupled NMOS pair} 0 340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 440 0 0 {name=MN1 L=0.15 W=200 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120.0 410.0 0 1 {name=l5 sig_type=std_logic lab=tp}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 120.0 1010.0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120.0 1040.0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {matches XMP1} 260 1030 0 0 0.25 0.25 {}
 T {fixed tank capacitor} 0 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CF model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CF model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100.0 1290.0 0 0 {name=l21 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 100.0 1350.0 0 0 {name=l22 sig_type=std_logic lab=tn}
 T {band centre between codes 7 and 8 at tt} 260 1310 0 0 0.25 0.25 {}
