@@ -1,58 +1,64 @@
-threshold: READY threshold of the detector and comparator on a 2.44 GHz tank signal
+threshold: static READY thresholds of the detector and comparator at 2.44 GHz
 * ----------------------------------------------------------------------------
 * threshold.sp                              READY thresholds and hysteresis
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- parameters
-* Running tank common mode at each corner, the mean of (tp + tn)/2 from 60 to
-* 80 ns of the wake bench (schematic, code 8). It was taken from a copy of
-* bench/wake.sp with that average added, run as `signoff sim CONFIG wake
-* --corner CORNER --samples 0`:
-*   tt    1.80 V   1.2387 V
-*   slow  1.62 V   0.9907 V
-*   fast  1.98 V   1.4785 V
-* The value is picked by supply, so a run at another pairing of supply and
-* process must set vcm_tank from a wake run of its own. A shift of 50 mV moves
-* the thresholds by about 3 mV at tt.
-.param vcm_tank  = {vdd < 1.71 ? 0.9907 : (vdd < 1.89 ? 1.2387 : 1.4785)}
-.param cm_offset = 0
+* oscillator for the common mode, bank code 8 with the gate held closed
+.param en_at=5n en_op=0 code=8 gate_open=0 kick=0.215u
+.include fixture.cir
 
-* LO source and amplitude ramps
-* Near its trip point the comparator settles with a delay of about 7 ns, so
-* each threshold trails the amplitude by the ramp rate times that delay. The
-* amplitude is therefore ramped up and down twice, first at twice the rate and
-* then at the rate, and each threshold is extrapolated to a static input as
-* twice the slow figure less the fast one. Without it the lag (3 to 5 mV a
-* threshold at 1 mV/ns) would count twice in the hysteresis.
-.param f_lo      = 2.44g
-.param r_tank    = 75
-.param a_low     = 0.4
-.param a_high    = 0.95
-.param t_start   = 30n
-.param t_ramp    = 550n
-.param t_hold    = 5n
+* LO source, on the common mode that the oscillator's wake gives below, and
+* off in the wake and the offset ramps
+.param vcm      = 0
+.param lo_on    = 0
+.param f_lo     = 2.44g
+.param r_tank   = 75
 
-* ---------------------------------------------------------------- supplies
-Vdd     vdd     0       {vdd}
-Vsup    vsup    0       {vdd}
+* amplitude ladder, 13 levels from 0.40 to 1.00 V
+.param a_low    = 0.40
+.param a_step   = 0.05
+.param t_level  = 6n
+.param t_edge   = 0.5n
 
-* reference current from the bench's own supply
-Iref0   mir     0       100u
-XPM0    mir     mir     vsup vsup  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
-XPM1    iref    mir     vsup vsup  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+* offset ramp, held at offset_start, brought to offset_from in t_fast and
+* then taken to offset_to in t_ramp
+.param offset_start = 0
+.param offset_from  = 0
+.param offset_to    = 0
+.param t_fast       = 300n
+.param t_ramp       = 2u
 
-* EN through 100 ohm
-Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd})
-Ren     enin    en      100
+* offset range and three ramps across it at rates in V/ns, each over a window
+* from lead below the last ramp's trip point to past above it (mirrored for a
+* ramp down)
+.param offset_low   = 0.2
+.param offset_high  = 1.0
+.param lead_1       = {offset_high - offset_low}
+.param past_1       = 0
+.param rate_1       = 0.4m
+.param lead_2       = 30m
+.param past_2       = 5m
+.param rate_2       = 20u
+.param lead_3       = 5m
+.param past_3       = 1m
+.param rate_3       = 1u
 
 * ---------------------------------------------------------------- blocks
-* enable through kit cells, as in the top cell
-XE1     en      0 0 vdd vdd enb  sky130_fd_sc_hd__inv_2
-XE2     enb     0 0 vdd vdd eni  sky130_fd_sc_hd__inv_4
+* reference current and EN of the sense path, held on
+Isense  sense_mir   0           100u
+XPS0    sense_mir   sense_mir   vdd vdd  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+XPS1    sense_iref  sense_mir   vdd vdd  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
+Vsen    sense_enin  0           {vdd}
+Rsen    sense_enin  sense_en    100
 
-Xbias   eni enb iref vtail vbdet vbcmp biasok vdd 0      rantank_bias
-Xdet    tp tn biasok vbdet vpk vref vdd 0               rantank_detector
-Xcmp    vpk vref biasok vbcmp ready vdd 0               rantank_comparator
+* enable through kit cells, as in the top cell
+XSE1    sense_en    0 0 vdd vdd sense_enb  sky130_fd_sc_hd__inv_2
+XSE2    sense_enb   0 0 vdd vdd sense_eni  sky130_fd_sc_hd__inv_4
+
+Xbias   sense_eni sense_enb sense_iref vtail vbdet vbcmp biasok vdd 0   rantank_bias
+Xdet    tp tn biasok vbdet vpk vreplica vdd 0                           rantank_detector
+Xcmp    vpk vreplica biasok vbcmp sense_ready vdd 0                     rantank_comparator
 
 * tail gate line, loaded by a copy of the core's tail device
 RWT     vtail   vtailc  sky130_fd_pr__res_generic_m1 W=0.5 L=200 m=1
@@ -60,69 +66,172 @@ Cwt     vtailc  0       25f
 XMT     0 vtailc 0 0  sky130_fd_pr__nfet_01v8 L=0.5 W=460 nf=46 ad=66.7 as=69.6 pd=473.34 ps=493.92
 
 * READY wire and the D pin of the sequencer's first synchroniser stage
-Cwrdy   ready   0       10f
-XSY     0 ready eni 0 0 vdd vdd sync  sky130_fd_sc_hd__dfrtp_1
+Cwrdy   sense_ready 0   10f
+XSY     0 sense_ready sense_eni 0 0 vdd vdd sync  sky130_fd_sc_hd__dfrtp_1
 
 * ---------------------------------------------------------------- LO source
-* Each side is fed through the impedance of the tank at resonance. The tank
-* settles near 150 ohm differential with its 4.6 mA tail, so each side gets
-* 75 ohm.
-Venv    env     0       pwl(0 0 {t_start - 5n} 0 {t_start} {a_low}
-+                           {t_start + t_ramp / 2} {a_high}
-+                           {t_start + t_ramp / 2 + t_hold} {a_high}
-+                           {t_start + t_ramp + t_hold} {a_low}
-+                           {t_start + t_ramp + 2 * t_hold} {a_low}
-+                           {t_start + 2 * t_ramp + 2 * t_hold} {a_high}
-+                           {t_start + 2 * t_ramp + 3 * t_hold} {a_high}
-+                           {t_start + 3 * t_ramp + 3 * t_hold} {a_low})
-Btp     tps     0       V = {vcm_tank} + {cm_offset} + 0.5 * v(env) * sin({6.283185307 * f_lo} * time)
-Btn     tns     0       V = {vcm_tank} + {cm_offset} - 0.5 * v(env) * sin({6.283185307 * f_lo} * time)
+* Each side is fed through the impedance of the tank at resonance, 150 ohm
+* differential with its 4.6 mA tail.
+Voffset offset  0       pwl(0 {offset_start} {t_fast} {offset_from} {t_fast + t_ramp} {offset_to})
+Vamp    amp     0       pwl(0                          {a_low}
++                           {1 * t_level}              {a_low}
++                           {1 * t_level + t_edge}     {a_low + 1 * a_step}
++                           {2 * t_level}              {a_low + 1 * a_step}
++                           {2 * t_level + t_edge}     {a_low + 2 * a_step}
++                           {3 * t_level}              {a_low + 2 * a_step}
++                           {3 * t_level + t_edge}     {a_low + 3 * a_step}
++                           {4 * t_level}              {a_low + 3 * a_step}
++                           {4 * t_level + t_edge}     {a_low + 4 * a_step}
++                           {5 * t_level}              {a_low + 4 * a_step}
++                           {5 * t_level + t_edge}     {a_low + 5 * a_step}
++                           {6 * t_level}              {a_low + 5 * a_step}
++                           {6 * t_level + t_edge}     {a_low + 6 * a_step}
++                           {7 * t_level}              {a_low + 6 * a_step}
++                           {7 * t_level + t_edge}     {a_low + 7 * a_step}
++                           {8 * t_level}              {a_low + 7 * a_step}
++                           {8 * t_level + t_edge}     {a_low + 8 * a_step}
++                           {9 * t_level}              {a_low + 8 * a_step}
++                           {9 * t_level + t_edge}     {a_low + 9 * a_step}
++                           {10 * t_level}             {a_low + 9 * a_step}
++                           {10 * t_level + t_edge}    {a_low + 10 * a_step}
++                           {11 * t_level}             {a_low + 10 * a_step}
++                           {11 * t_level + t_edge}    {a_low + 11 * a_step}
++                           {12 * t_level}             {a_low + 11 * a_step}
++                           {12 * t_level + t_edge}    {a_low + 12 * a_step}
++                           {13 * t_level}             {a_low + 12 * a_step})
+Btp     tps     0       V = {vcm} + 0.5 * v(offset) + {0.5 * lo_on} * v(amp) * sin({6.283185307 * f_lo} * time)
+Btn     tns     0       V = {vcm} - 0.5 * v(offset) - {0.5 * lo_on} * v(amp) * sin({6.283185307 * f_lo} * time)
 Rtp     tps     tp      {r_tank}
 Rtn     tns     tn      {r_tank}
 
-.save v(tp) v(tn) v(ready) v(vdd)
-.csparam t_stop   = {t_start + 3 * t_ramp + 4 * t_hold}
-.csparam t_second = {t_start + t_ramp + 2 * t_hold}
-.csparam t_cycle = {1 / f_lo}
+.save v(xdut.tp) v(xdut.tn) v(tp) v(tn) v(offset) v(vpk) v(vreplica) v(sense_ready) v(vdd)
+.csparam a_low       = {a_low}
+.csparam half        = {vdd / 2}
+.csparam t_level     = {t_level}
+.csparam t_cycle     = {1 / f_lo}
+.csparam t_ladder    = {13 * t_level}
+.csparam t_fast      = {t_fast}
+.csparam offset_low  = {offset_low}
+.csparam offset_high = {offset_high}
+.csparam lead_1      = {lead_1}
+.csparam past_1      = {past_1}
+.csparam ramp_1      = {(lead_1 + past_1) / (rate_1 * 1e9)}
+.csparam lead_2      = {lead_2}
+.csparam past_2      = {past_2}
+.csparam ramp_2      = {(lead_2 + past_2) / (rate_2 * 1e9)}
+.csparam lead_3      = {lead_3}
+.csparam past_3      = {past_3}
+.csparam ramp_3      = {(lead_3 + past_3) / (rate_3 * 1e9)}
 
 * ---------------------------------------------------------------- measures
 .control
-tran 10p $&t_stop
+set wr_singlescale
+set wr_vecnames
 
-let vd = v(tp) - v(tn)
-meas tran vdd_v avg v(vdd) from=0 to=1n
-let v_half = vdd_v / 2
-
-* amplitude over the LO cycle before each READY crossing, first pass fast,
-* second pass slow, each crossing looked for within its own pass
-let t_cycle_v = t_cycle
-let t_from_1  = 0
-let t_from_2  = t_second
-foreach pass 1 2
-    let t_from = t_from_$pass
-    meas tran t_rise when v(ready)=$&v_half rise=1 td=$&t_from
-    meas tran t_fall when v(ready)=$&v_half fall=1 td=$&t_from
-    let t_rise_start = t_rise - t_cycle_v
-    let t_fall_start = t_fall - t_cycle_v
-    meas tran vd_max_rise max vd from=$&t_rise_start to=$&t_rise
-    meas tran vd_min_rise min vd from=$&t_rise_start to=$&t_rise
-    meas tran vd_max_fall max vd from=$&t_fall_start to=$&t_fall
-    meas tran vd_min_fall min vd from=$&t_fall_start to=$&t_fall
-    let rise_$pass = (vd_max_rise - vd_min_rise) / 2
-    let fall_$pass = (vd_max_fall - vd_min_fall) / 2
+* common mode of the running tank
+* A 10 ps step moves it by 0.07 mV from the wake bench's 5 ps (tt) and saves
+* a third of the time.
+tran 10p 70n
+let vcm_run = (v(xdut.tp) + v(xdut.tn)) / 2
+let vd_run  = v(xdut.tp) - v(xdut.tn)
+let vcm_tank_v = -1
+meas tran vcm_tank_v avg vcm_run from=60n to=70n
+meas tran vd_run_max max vd_run  from=60n to=70n
+meas tran vd_run_min min vd_run  from=60n to=70n
+let amp_wake_v = (vd_run_max - vd_run_min) / 2
+echo "amp_wake_v = $&amp_wake_v"
+if vcm_tank_v < 0
+    echo "Error: no common mode from the oscillator's wake"
+    quit 1
+end
+if amp_wake_v < a_low
+    echo "Error: the oscillator swings $&amp_wake_v V after its wake, below the ladder, so it has not started"
+    quit 1
 end
 
-let v_rise_v     = 2 * rise_2 - rise_1
-let v_fall_v     = 2 * fall_2 - fall_1
-let hysteresis_v = v_rise_v - v_fall_v
-let lag_mv       = (rise_1 - rise_2) * 1e3
+* LO on that common mode, oscillator asleep from here on
+alterparam vcm   = $&vcm_tank_v
+alterparam lo_on = 1
+alterparam en_at = 1
+reset
 
-echo "v_rise_v = $&v_rise_v"
-echo "v_fall_v = $&v_fall_v"
-echo "hysteresis_v = $&hysteresis_v"
-echo "v_rise_ramp_v = $&rise_2"
-echo "v_fall_ramp_v = $&fall_2"
-echo "lag_mv = $&lag_mv"
+* ---------------------------------------------------------------- ladder
+* Levels of 6 ns give vdiff within 0.15 mV of levels of 12 ns (tt). The last
+* four LO cycles of each level are averaged, and the peak is taken from the
+* rms of the sine, which does not depend on where the time steps fall.
+tran 20p $&t_ladder
+let vdiff = v(vpk) - v(vreplica)
+let vd    = v(tp) - v(tn)
+echo "time amp vdiff" > threshold_ladder.txt
+let level = 1
+repeat 13
+    let t_to   = level * t_level
+    let t_from = t_to - 4 * t_cycle
+    meas tran ladder_vdiff avg vdiff from=$&t_from to=$&t_to
+    meas tran ladder_rms   rms vd    from=$&t_from to=$&t_to
+    let ladder_amp = sqrt(2) * ladder_rms
+    echo "$&t_to $&ladder_amp $&ladder_vdiff" >> threshold_ladder.txt
+    let level = level + 1
+end
+
+* ---------------------------------------------------------------- trip points
+* Under ngbehavior=hsa, which signoff sets, ngspice solves every point of a DC
+* sweep as a fresh operating point, so a DC sweep never follows a hysteresis.
+* The offset is ramped in transients instead, with the LO off. Near its trip
+* point the comparator lags a ramp, by 4 to 7 mV of offset at 0.4 mV/ns, under
+* 1 mV at 20 uV/ns and about 0.1 mV at 1 uV/ns, so each ramp narrows the
+* window of the next. The last adds 0.03 mV of hysteresis at tt and 0.2 mV at
+* slow. Every ramp starts at an end of the range, where READY has one state
+* only, and keeps its window alone, so a trip point outside the window leaves
+* no transition. The sweep files keep the last ramps for threshold.tcl.
+set rise_near = $&offset_high
+set fall_near = $&offset_low
+alterparam lo_on = 0
+foreach stage 1 2 3
+    let duration    = ramp_$stage
+    let t_stop      = t_fast + ramp_$stage
+    let offset_from = $rise_near - lead_$stage
+    let offset_to   = $rise_near + past_$stage
+    alterparam offset_start = $&offset_low
+    alterparam offset_from  = $&offset_from
+    alterparam offset_to    = $&offset_to
+    alterparam t_ramp       = $&duration
+    reset
+    tran 10n $&t_stop $&t_fast
+    let rise_offset = -1
+    meas tran rise_offset find v(offset) when v(sense_ready)=$&half rise=1
+    if rise_offset < 0
+        echo "Error: READY does not rise between $&offset_from and $&offset_to V of offset"
+        quit 1
+    end
+    set rise_near = $&rise_offset
+    let offset = v(tp) - v(tn)
+    let vdiff  = v(vpk) - v(vreplica)
+    let ready  = v(sense_ready)
+    let vdd    = v(vdd)
+    wrdata threshold_sweep_up.txt offset vdiff ready vdd
+
+    let t_stop      = t_fast + ramp_$stage
+    let offset_from = $fall_near + lead_$stage
+    let offset_to   = $fall_near - past_$stage
+    alterparam offset_start = $&offset_high
+    alterparam offset_from  = $&offset_from
+    alterparam offset_to    = $&offset_to
+    reset
+    tran 10n $&t_stop $&t_fast
+    let fall_offset = -1
+    meas tran fall_offset find v(offset) when v(sense_ready)=$&half fall=1
+    if fall_offset < 0
+        echo "Error: READY does not fall between $&offset_from and $&offset_to V of offset"
+        quit 1
+    end
+    set fall_near = $&fall_offset
+    let offset = v(tp) - v(tn)
+    let vdiff  = v(vpk) - v(vreplica)
+    let ready  = v(sense_ready)
+    let vdd    = v(vdd)
+    wrdata threshold_sweep_down.txt offset vdiff ready vdd
+end
 .endc
 
 .end
