@@ -44,13 +44,13 @@ C {lab_pin.sym} 80.0 920.0 0 0 {name=l18 sig_type=std_logic lab=db}
 C {lab_pin.sym} 120.0 950.0 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120.0 920.0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matches XM3} 260 910 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=M5 L=1 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=M5 L=1 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 1050.0 0 1 {name=l21 sig_type=std_logic lab=da}
 C {lab_pin.sym} 80.0 1080.0 0 0 {name=l22 sig_type=std_logic lab=db}
 C {lab_pin.sym} 120.0 1110.0 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120.0 1080.0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {five fingers to four, trips at a 1.25 current ratio} 260 1070 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1240 0 0 {name=M6 L=1 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {six fingers to four, trips at a 1.5 current ratio} 260 1070 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1240 0 0 {name=M6 L=1 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 1210.0 0 1 {name=l25 sig_type=std_logic lab=db}
 C {lab_pin.sym} 80.0 1240.0 0 0 {name=l26 sig_type=std_logic lab=da}
 C {lab_pin.sym} 120.0 1270.0 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -96,3 +96,13 @@ C {lab_pin.sym} 100.0 2460.0 0 0 {name=l51 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 100.0 2500.0 0 0 {name=l52 sig_type=std_logic lab=biasok}
 C {lab_pin.sym} 220.0 2480.0 0 1 {name=l53 sig_type=std_logic lab=ready}
 T {output clamp} 260 2470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2640 0 0 {name=MRL L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120.0 2610.0 0 1 {name=l61 sig_type=std_logic lab=db}
+C {lab_pin.sym} 80.0 2640.0 0 0 {name=l62 sig_type=std_logic lab=biasokb}
+C {lab_pin.sym} 120.0 2670.0 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120.0 2640.0 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {clears the latch to not-ready while bias-good is low} 260 2630 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 160 2800 0 0 {name=XI2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 120.0 2800.0 0 0 {name=l65 sig_type=std_logic lab=biasok}
+C {lab_pin.sym} 200.0 2800.0 0 1 {name=l66 sig_type=std_logic lab=biasokb}
+T {latch reset phase} 260 2790 0 0 0.25 0.25 {}

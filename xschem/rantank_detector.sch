@@ -133,111 +133,120 @@ C {lab_pin.sym} 80.0 3240.0 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {same unit} 260 3230 0 0 0.25 0.25 {}
 T {common-mode sense} 0 3540 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 100 3640 0 0 {name=RCP W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100.0 3610.0 0 0 {name=l74 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 100.0 3670.0 0 0 {name=l75 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 80.0 3640.0 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100.0 3610.0 0 0 {name=l71 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 100.0 3670.0 0 0 {name=l72 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 80.0 3640.0 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {high enough to leave the tank Q alone} 260 3630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 100 3800 0 0 {name=RCN W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100.0 3770.0 0 0 {name=l77 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 100.0 3830.0 0 0 {name=l78 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 80.0 3800.0 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100.0 3770.0 0 0 {name=l74 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 100.0 3830.0 0 0 {name=l75 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 80.0 3800.0 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {matches XRCP} 260 3790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3960 0 0 {name=CCM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100.0 3930.0 0 0 {name=l80 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 100.0 3990.0 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100.0 3930.0 0 0 {name=l77 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 100.0 3990.0 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {filters the second harmonic} 260 3950 0 0 0.25 0.25 {}
 T {matched replica} 900 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=MR1 L=0.6 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020.0 130.0 0 1 {name=l82 sig_type=std_logic lab=dsup}
-C {lab_pin.sym} 980.0 160.0 0 0 {name=l83 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020.0 190.0 0 1 {name=l84 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 1020.0 160.0 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020.0 130.0 0 1 {name=l79 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 980.0 160.0 0 0 {name=l80 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1020.0 190.0 0 1 {name=l81 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1020.0 160.0 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {copy of XMF1} 1160 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 320 0 0 {name=MR2 L=0.6 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020.0 290.0 0 1 {name=l86 sig_type=std_logic lab=dsup}
-C {lab_pin.sym} 980.0 320.0 0 0 {name=l87 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020.0 350.0 0 1 {name=l88 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 1020.0 320.0 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020.0 290.0 0 1 {name=l83 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 980.0 320.0 0 0 {name=l84 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1020.0 350.0 0 1 {name=l85 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1020.0 320.0 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {copy of XMF2} 1160 310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 480 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000.0 450.0 0 0 {name=l90 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 1000.0 510.0 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 450.0 0 0 {name=l87 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1000.0 510.0 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {same hold as XCH} 1160 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=MRB L=0.5 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020.0 610.0 0 1 {name=l92 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 980.0 640.0 0 0 {name=l93 sig_type=std_logic lab=vbdet}
-C {lab_pin.sym} 1020.0 670.0 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020.0 640.0 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020.0 610.0 0 1 {name=l89 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 980.0 640.0 0 0 {name=l90 sig_type=std_logic lab=vbdet}
+C {lab_pin.sym} 1020.0 670.0 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020.0 640.0 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {same sink as XMB} 1160 630 0 0 0.25 0.25 {}
 T {threshold divider} 900 820 0 0 0.4 0.4 {}
 T {A ratio of like units sets vref = vrep + (vdd - vrep) / 7, so the threshold does not follow the resistor corner.} 900 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 960 0 0 {name=RT1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 930.0 0 0 {name=l96 sig_type=std_logic lab=dsup}
-C {lab_pin.sym} 1000.0 990.0 0 0 {name=l97 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 980.0 960.0 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 930.0 0 0 {name=l93 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 1000.0 990.0 0 0 {name=l94 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 980.0 960.0 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {20 um unit, about 10 kohm} 1160 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1080 0 0 {name=RT2 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1050.0 0 0 {name=l99 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1000.0 1110.0 0 0 {name=l100 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 980.0 1080.0 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1050.0 0 0 {name=l96 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1000.0 1110.0 0 0 {name=l97 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 980.0 1080.0 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {same unit} 1160 1070 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=RT3 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1170.0 0 0 {name=l102 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 1000.0 1230.0 0 0 {name=l103 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 980.0 1200.0 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1170.0 0 0 {name=l99 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 1000.0 1230.0 0 0 {name=l100 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 980.0 1200.0 0 0 {name=l101 sig_type=std_logic lab=vss}
 T {same unit} 1160 1190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1320 0 0 {name=RT4 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1290.0 0 0 {name=l105 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 1000.0 1350.0 0 0 {name=l106 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 980.0 1320.0 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1290.0 0 0 {name=l102 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1000.0 1350.0 0 0 {name=l103 sig_type=std_logic lab=r4}
+C {lab_pin.sym} 980.0 1320.0 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {same unit} 1160 1310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1440 0 0 {name=RT5 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1410.0 0 0 {name=l108 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 1000.0 1470.0 0 0 {name=l109 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 980.0 1440.0 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1410.0 0 0 {name=l105 sig_type=std_logic lab=r4}
+C {lab_pin.sym} 1000.0 1470.0 0 0 {name=l106 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 980.0 1440.0 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {same unit} 1160 1430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1560 0 0 {name=RT6 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1530.0 0 0 {name=l111 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 1000.0 1590.0 0 0 {name=l112 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 980.0 1560.0 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1530.0 0 0 {name=l108 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 1000.0 1590.0 0 0 {name=l109 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 980.0 1560.0 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {same unit} 1160 1550 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1680 0 0 {name=RT7 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1650.0 0 0 {name=l114 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 1000.0 1710.0 0 0 {name=l115 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 980.0 1680.0 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1650.0 0 0 {name=l111 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 1000.0 1710.0 0 0 {name=l112 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 980.0 1680.0 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {same unit} 1160 1670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1800 0 0 {name=RT8 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1770.0 0 0 {name=l117 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1000.0 1830.0 0 0 {name=l118 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 980.0 1800.0 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1770.0 0 0 {name=l114 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 1000.0 1830.0 0 0 {name=l115 sig_type=std_logic lab=r8}
+C {lab_pin.sym} 980.0 1800.0 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {same unit} 1160 1790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1920 0 0 {name=RT9 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 1890.0 0 0 {name=l120 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 1000.0 1950.0 0 0 {name=l121 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 980.0 1920.0 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 1890.0 0 0 {name=l117 sig_type=std_logic lab=r8}
+C {lab_pin.sym} 1000.0 1950.0 0 0 {name=l118 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 980.0 1920.0 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {same unit} 1160 1910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2040 0 0 {name=RT10 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 2010.0 0 0 {name=l123 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 1000.0 2070.0 0 0 {name=l124 sig_type=std_logic lab=r10}
-C {lab_pin.sym} 980.0 2040.0 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 2010.0 0 0 {name=l120 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 1000.0 2070.0 0 0 {name=l121 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 980.0 2040.0 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {same unit} 1160 2030 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2160 0 0 {name=RT11 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 2130.0 0 0 {name=l126 sig_type=std_logic lab=r10}
-C {lab_pin.sym} 1000.0 2190.0 0 0 {name=l127 sig_type=std_logic lab=r11}
-C {lab_pin.sym} 980.0 2160.0 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 2130.0 0 0 {name=l123 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 1000.0 2190.0 0 0 {name=l124 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 980.0 2160.0 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {same unit} 1160 2150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2280 0 0 {name=RT12 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 2250.0 0 0 {name=l129 sig_type=std_logic lab=r11}
-C {lab_pin.sym} 1000.0 2310.0 0 0 {name=l130 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 980.0 2280.0 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 2250.0 0 0 {name=l126 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 1000.0 2310.0 0 0 {name=l127 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 980.0 2280.0 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {tap, twelve units above} 1160 2270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2400 0 0 {name=RT13 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 2370.0 0 0 {name=l132 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1000.0 2430.0 0 0 {name=l133 sig_type=std_logic lab=r13}
-C {lab_pin.sym} 980.0 2400.0 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 2370.0 0 0 {name=l129 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1000.0 2430.0 0 0 {name=l130 sig_type=std_logic lab=r13}
+C {lab_pin.sym} 980.0 2400.0 0 0 {name=l131 sig_type=std_logic lab=vss}
 T {two units below} 1160 2390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2520 0 0 {name=RT14 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 2490.0 0 0 {name=l135 sig_type=std_logic lab=r13}
-C {lab_pin.sym} 1000.0 2550.0 0 0 {name=l136 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 980.0 2520.0 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000.0 2490.0 0 0 {name=l132 sig_type=std_logic lab=r13}
+C {lab_pin.sym} 1000.0 2550.0 0 0 {name=l133 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 980.0 2520.0 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {same unit} 1160 2510 0 0 0.25 0.25 {}
+T {divider compensation} 1800 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900.0 130.0 0 0 {name=l135 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 1900.0 190.0 0 0 {name=l136 sig_type=std_logic lab=vref}
+T {about 0.1 pF, one sixth of XCB and the comparator's input} 2060 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=CB model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900.0 290.0 0 0 {name=l137 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1900.0 350.0 0 0 {name=l138 sig_type=std_logic lab=vrep}
+T {about 0.45 pF, so vref keeps its ratio while vrep and dsup jump at release} 2060 310 0 0 0.25 0.25 {}
