@@ -1,10 +1,69 @@
-wake: EN to READY from the power-down operating point
+wake: EN to READY from the power-down operating point, free and clamped
 * ----------------------------------------------------------------------------
 * wake.sp                                     Wake time and tank amplitude
 * ----------------------------------------------------------------------------
 * bank code 8, gate held closed, 50 uV imbalance at the EN edge
 .param en_at=5n en_op=0 code=8 gate_open=0 kick=0.215u
 .include fixture.cir
+
+* ---------------------------------------------------------------- slow wake
+* The free wake settles within a few ns, long before the comparator answers,
+* so its amplitude at READY is the settled one. A second wake, in the nominal
+* run only, clamps the tank with an NMOS across TP and TN and lets the
+* amplitude grow at about 1 mV/ns through the threshold region.
+*
+* An NMOS gate driven from the bench's rails barely conducts at the tank's
+* common mode. The clamp's gate is therefore set a drop below a replica biased
+* at that common mode, so the clamped amplitude follows the drop, at 1 to
+* 2.5 V a volt, and not the clamp's threshold at the corner.
+*
+* In the free wake the clamp hangs on 1e15 ohm links and its ramp starts after
+* the run ends, so neither its load nor its breakpoints reach that wake.
+.param slow_wake = 0
+.param r_link    = {slow_wake ? 1m : 1e15}
+.csparam mm_run  = {MC_MM_SWITCH}
+
+* The tank breaks loose near a drop of -0.13 V at tt, slow_rlow and fast, and
+* at -0.5 V it stayed held with the tail device 1.5 times wider at all three.
+* With that tail READY rose at slow_rlow on slope_start, at 2.8 mV/ns, so a
+* stronger core needs v_start and v_low lower.
+
+* drop below the replica, held, ramped in three slopes (V/s), then off
+.param i_replica   = 10u
+.param t_release   = {slow_wake ? 25n : 1}
+.param t_fast      = 20n
+.param v_hold      = -0.5
+.param v_start     = -0.06
+.param v_low       = -0.02
+.param v_knee      = 0.10
+.param v_end       = 0.28
+.param v_off       = 1.0
+.param slope_start = 1e6
+.param slope_low   = 0.4e6
+.param slope_high  = 0.7e6
+.param t_low       = {t_release + t_fast + (v_low - v_start) / slope_start}
+.param t_knee      = {t_low + (v_knee - v_low) / slope_low}
+.param t_end       = {t_knee + (v_end - v_knee) / slope_high}
+.csparam t_slow    = {t_end + 40n}
+
+* links to the tank
+Rlp     xdut.tp cp      {r_link}
+Rln     xdut.tn cn      {r_link}
+
+* clamp
+Xclamp  cp      clg     cn      0  sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ about 58 to 95 mS held, 5 times that at release
+
+* replica and common-mode sense
+Xrep    rg      rg      tcm     0  sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ one finger of the clamp
+Xcsp    cp      tcm     0  sky130_fd_pr__res_high_po W=0.69 L=100 mult=1 m=1                                       $ 46 kohm, 0.2 % of the tank's loss
+Xcsn    cn      tcm     0  sky130_fd_pr__res_high_po W=0.69 L=100 mult=1 m=1
+
+* The replica's bias leaves the common-mode node and returns into it, so the
+* sense resistors carry no DC current.
+Irep    tcm     rg      {i_replica}
+Vdrop   rg      clgs    pwl(0 {v_hold} {t_release} {v_hold} {t_release + t_fast} {v_start}
++                           {t_low} {v_low} {t_knee} {v_knee} {t_end} {v_end} {t_end + 10n} {v_off})
+Rclg    clgs    clg     1k
 
 .save v(xdut.tp) v(xdut.tn) v(en) v(xdut.biasok) v(ready) v(xdut.xcore.ns)
 
@@ -50,6 +109,45 @@ echo "f_settled_ghz = $&f_settled_ghz"
 echo "f_error_at_ready_pct = $&f_error_at_ready_pct"
 echo "tail_vds_v = $&tail_vds_v"
 echo "vdiff_at_biasok_v = $&vdiff_at_biasok_v"
+
+* ---------------------------------------------------------------- slow wake
+* The measures take names of their own, so a READY that never rises leaves
+* no value of the free wake behind. A 5 ps step moved amp_at_ready_v by
+* 0.1 mV at slow_rlow and took a third longer.
+if mm_run = 0
+    alterparam slow_wake = 1
+    reset
+    tran 10p $&t_slow
+    let vd = v(xdut.tp) - v(xdut.tn)
+
+    * EN to READY
+    meas tran slow_t_en  when v(en)=0.9 rise=1
+    meas tran slow_t_rdy when v(ready)=0.9 rise=1
+    let slow_ready_ns = (slow_t_rdy - slow_t_en) * 1e9
+
+    * amplitude over the cycle before READY and 20 ns earlier
+    let slow_t_before = slow_t_rdy - 0.45e-9
+    let slow_t_early  = slow_t_rdy - 20.45e-9
+    let slow_t_early_end = slow_t_rdy - 20e-9
+    meas tran slow_max_rdy   max vd from=$&slow_t_before to=$&slow_t_rdy
+    meas tran slow_min_rdy   min vd from=$&slow_t_before to=$&slow_t_rdy
+    meas tran slow_max_early max vd from=$&slow_t_early  to=$&slow_t_early_end
+    meas tran slow_min_early min vd from=$&slow_t_early  to=$&slow_t_early_end
+    let slow_amp_v   = (slow_max_rdy - slow_min_rdy) / 2
+    let slow_early_v = (slow_max_early - slow_min_early) / 2
+    let slow_growth_mv_per_ns = (slow_amp_v - slow_early_v) * 1e3 / 20
+
+    * amplitude once the clamp is off
+    let slow_t_last = t_slow - 5e-9
+    meas tran slow_max_end max vd from=$&slow_t_last to=$&t_slow
+    meas tran slow_min_end min vd from=$&slow_t_last to=$&t_slow
+    let slow_settled_v = (slow_max_end - slow_min_end) / 2
+
+    echo "amp_at_ready_v = $&slow_amp_v"
+    echo "slow_ready_ns = $&slow_ready_ns"
+    echo "slow_growth_mv_per_ns = $&slow_growth_mv_per_ns"
+    echo "slow_settled_v = $&slow_settled_v"
+end
 .endc
 
 .end
