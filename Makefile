@@ -30,11 +30,10 @@ wake: build
 macro: build
 	signoff sim signoff/rantank.toml macro --corner tt
 
-# wake at the corner crossings, outside CI; a crossing that misses a row is
-# listed in signoff/pending
+# wake and threshold at the three corner crossings with ten samples, outside
+# CI; signoff/crossing.toml holds two of them in CI
 crossing: build
-	signoff sim bench/crossing.toml wake --corner fast_lowv --samples 0
-	signoff sim bench/crossing.toml wake --corner fast_rhigh --samples 0
+	signoff sim bench/crossing.toml wake threshold --samples 10 --out build/signoff/crossing
 
 test: build
 	tclsh tests/spiral.test

@@ -63,15 +63,15 @@ Xcmp    vpk vreplica biasok vbcmp sense_ready vdd 0                     rantank_
 * tail gate line, loaded by a copy of the core's tail device
 RWT     vtail   vtailc  sky130_fd_pr__res_generic_m1 W=0.5 L=200 m=1
 Cwt     vtailc  0       25f
-XMT     0 vtailc 0 0  sky130_fd_pr__nfet_01v8 L=0.5 W=460 nf=46 ad=66.7 as=69.6 pd=473.34 ps=493.92
+XMT     0 vtailc 0 0  sky130_fd_pr__nfet_01v8 L=0.5 W=600 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
 
 * READY wire and the D pin of the sequencer's first synchroniser stage
 Cwrdy   sense_ready 0   10f
 XSY     0 sense_ready sense_eni 0 0 vdd vdd sync  sky130_fd_sc_hd__dfrtp_1
 
 * ---------------------------------------------------------------- LO source
-* Each side is fed through the impedance of the tank at resonance, 150 ohm
-* differential with its 4.6 mA tail.
+* Each side is fed through half the tank's impedance at resonance, about
+* 150 ohm differential at tt with the 6.0 mA tail.
 Voffset offset  0       pwl(0 {offset_start} {t_fast} {offset_from} {t_fast + t_ramp} {offset_to})
 Vamp    amp     0       pwl(0                          {a_low}
 +                           {1 * t_level}              {a_low}
