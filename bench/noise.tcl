@@ -125,6 +125,18 @@ proc noise::write_nodesets {voltages path} {
     close $f
 }
 
+# The operating point must be the one the damped transient settled at. Where
+# Newton fails, ngspice falls back to a transient operating point without a
+# word in the figures, and it can land with the tail off.
+proc noise::check_bias {op_tail settled_tail log_text} {
+    if {[string first "Transient op started" $log_text] >= 0} {
+        fail "ngspice fell back to a transient operating point"
+    }
+    if {abs($op_tail - $settled_tail) > 0.05} {
+        fail "the operating point is not the running one, tail node at $op_tail V against $settled_tail V in the transient"
+    }
+}
+
 # ---------------------------------------------------------------- decks
 
 proc noise::deck {dir name title body} {
@@ -187,18 +199,24 @@ tran 100p 30n 29.9n
 write bias.raw
 .endc"
     simulate $dir bias
-    write_nodesets [read_raw [file join $dir bias.raw]] [file join $dir nodesets.inc]
+    set settled [read_raw [file join $dir bias.raw]]
+    write_nodesets $settled [file join $dir nodesets.inc]
 
-    # susceptance and noise at the operating point, sparse solver for .noise
+    # susceptance and noise at the operating point, sparse solver for .noise;
+    # 1 Tohm from every node to ground lets the operating points of .ac and
+    # .noise converge as DC points, which they stopped doing when the
+    # detector and comparator changed
     set f_low  [expr {$f0 * 0.995}]
     set f_high [expr {$f0 * 1.005}]
     deck $dir small "noise bench: susceptance and noise at the bias point" "
 .include nodesets.inc
-.options sparse
+.options sparse rshunt=1e12
 .control
 op
 let offset = v(xdut.tp) - v(xdut.tn)
+let op_tail = v(xdut.xcore.ns)
 echo \"dc_offset_v = \$&offset\"
+echo \"op_tail_v = \$&op_tail\"
 ac lin 3 $f_low $f_high
 let y = -1 / (v(xdut.tp) - v(xdut.tn))
 let b_low   = imag(y\[0\])
@@ -212,7 +230,10 @@ setplot noise1
 let in2 = inoise_spectrum\[1\]^2
 echo \"in2_a2hz = \$&in2\"
 .endc"
-    set small [read_figures [simulate $dir small] {dc_offset_v b_low_s b_high_s g_net_s in2_a2hz}]
+    set small_log [simulate $dir small]
+    set small [read_figures $small_log {dc_offset_v op_tail_v b_low_s b_high_s g_net_s in2_a2hz}]
+    check_bias [dict get $small op_tail_v] [dict get $settled v(xdut.xcore.ns)] \
+        [read [set f [open $small_log]]][close $f]
 
     # a latched pair has no small-signal tank to speak of
     if {abs([dict get $small dc_offset_v]) > 1e-3} {

@@ -8,7 +8,7 @@ rantank design review
 1 Findings
 ----------
 
-The plan was read against the specification by reviewers with no part in it, in three rounds, and the first four blocks were read again as netlists after they had been simulated. Each finding below was checked and the plan was changed. The table gives the failing case in short, its severity, the fix, the test or run that covers it and its result so far. A result names the bench, corner and view of the run. "Not run" means that the test does not exist yet, and the finding is then listed in signoff/pending.
+The plan was read against the specification by reviewers with no part in it, in three rounds, the first four blocks were read again as netlists after they had been simulated, and the whole macro on the schematic was read and rerun in a fourth round. The change of the READY threshold that answers findings 22 to 25 was read by one more reviewer before it was taken (findings 31 to 34). Each finding below was checked and the plan was changed. The table gives the failing case in short, its severity, the fix, the test or run that covers it and its result so far. A result names the bench, corner and view of the run. "Not run" means that the test does not exist yet, and the finding is then listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,90 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Crossing run of wake and threshold there
      - crossing run
-     - wake at ff, 1.98 V, 85 C, high resistor and capacitor corner: settled 0.613 V and no READY, pending as crossing_fast_rhigh; at ff, 1.62 V, 85 C READY at 18.3 ns (wake, nominal, schematic, `make crossing`); threshold bench not run at the crossings, because its common mode is taken from the three corners
+     - first run: settled 0.613 V and no READY at ff, 1.98 V, 85 C, high resistor and capacitor corner; after the changes of findings 23 and 24 the settled amplitude there is 0.788 V least and the rising threshold 0.642 V highest over ten samples, and READY rises at 28.6 ns (signoff/crossing.toml, fast_rhigh, schematic)
+   * - 22
+     - The comparator has no static hysteresis, and the old threshold bench read the detector's lag as 1.7 to 7.4 mV of hysteresis
+     - high
+     - Cross-coupled load of six 1 um fingers against diodes of four, output stage copying both diodes; thresholds taken statically from slow offset ramps and a ladder of held amplitudes
+     - threshold bench, static method; threshold_hysteresis raised from 1 mV to 20 mV
+     - the static method gives 0.027, 0.21 and 0.015 mV on the old comparator at tt, slow and fast and 75 mV with a 4/0.5 cross pair; the new comparator gives @@HYS@@ (threshold, ten samples, schematic)
+   * - 23
+     - READY never rises at ff, 1.98 V, 85 C with the high resistor and capacitor corner
+     - high
+     - Threshold by a ratio of like resistors (finding 24), tail raised from 4.6 to 6.0 mA, crossing rows in CI
+     - signoff/crossing.toml at fast_rhigh, split at 0.71 V
+     - rising threshold 0.587 to 0.642 V, settled 0.788 to 0.811 V over ten samples, both rows met (crossing, fast_rhigh, schematic)
+   * - 24
+     - The threshold's level shift follows the sheet resistance, 0.488 V nominal at ss, 1.62 V, -40 C, low resistor corner
+     - high
+     - Level shift replaced by a divider of 14 like res_high_po units from the switched supply to the replica output; sinks sized for the weak corner; followers 16/0.6 and comparator input pair 32/0.5 for matching
+     - threshold bench with ten samples at every corner and at the three crossings
+     - rising threshold 0.640 to 0.693 V at the low resistor crossing; lowest of all runs 0.583 V at ff, 1.62 V, 85 C (make crossing, schematic); @@MAINTHR@@
+   * - 25
+     - The wake bench reads the settled amplitude as the amplitude at READY, so ready_amplitude cannot fail on a low threshold
+     - high
+     - Second wake in the nominal run, with a clamp across the tank sensed at its common mode and released so that the amplitude grows at about 1 mV/ns through the threshold, printed under amp_at_ready_v
+     - wake bench, nominal run of every corner and crossing
+     - on the old detector it read 0.487 V at ss, 1.62 V, -40 C, low resistor corner, below the 0.5 V floor; now 0.626 to 0.681 V over the crossings at 0.67 to 0.91 mV/ns (wake, nominal, schematic); @@SLOWWAKE@@
+   * - 26
+     - Duty cycle misses at slow with mismatch
+     - high
+     - Not fixed yet
+     - duty bench, ten samples at every corner
+     - @@DUTY@@, pending as duty_cycle
+   * - 27
+     - Retiming flip-flops leave a metastable window at slow
+     - medium
+     - Not fixed yet
+     - release bench bisection (not built)
+     - not run, pending as release_window
+   * - 28
+     - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
+     - medium
+     - Threshold bench takes the common mode from a wake of the same corner in the same deck; `make crossing` runs wake and threshold with ten samples at the three crossings; two crossings in CI
+     - make crossing, signoff/crossing.toml
+     - every crossing row met (make crossing and signoff/crossing.toml, schematic); the common mode at ff, 1.62 V, 85 C is now taken as 1.061 V from the circuit
+   * - 29
+     - Off bank bits swing above the supply
+     - medium
+     - Not fixed yet
+     - wake bench printing an off bit's peak (not built)
+     - not run, pending as bank_node_swing
+   * - 30
+     - EN to the first CLK edge is not measured at its worst REFCLK phase
+     - medium
+     - Not fixed yet
+     - macro bench at the worst phase (not built)
+     - not run, pending as first_clk_worst_phase
+   * - 31
+     - After a short sleep the latch keeps its READY state and vref lags the hold node at release, so READY pulses for 1.3 to 1.4 ns at ff, 1.98 V, 85 C, high resistor corner (two of ten samples, 3 ns sleep)
+     - high
+     - Latch cleared to not-ready while bias-good is low; divider compensated by MIMs in the inverse ratio of its resistors
+     - two wakes with a 3 ns sleep, ten samples, at that crossing (scratch deck, outside CI)
+     - one READY rise a wake and no pulse in all ten samples (schematic)
+   * - 32
+     - The header's turn-on still lifts the replica's gate node by 0.25 to 0.56 V, so vref stands above the hold node for about 3 ns
+     - low
+     - None, the error delays READY and cannot raise it early
+     - wake bench
+     - EN to READY @@WAKETIME@@ (wake, schematic)
+   * - 33
+     - freq_at_ready (stretch) rose from 0.107 to 0.290 % at fast
+     - low
+     - None yet, the row is a stretch row and gates nothing
+     - wake bench
+     - @@FREQ@@
+   * - 34
+     - Active current is above the plan's 6.8 mA budget, and the power bench left out the IREF pin
+     - low
+     - The power figure is now the VDD pin plus the IREF pin
+     - power bench at tt
+     - @@POWER@@
 
 2 Cases of the second review
 ----------------------------
 
-Three cases were raised on the plan after the second review. The first is finding 11. It is fixed, because the clock gate's flip-flops and latch are cleared while EN is low, and the two wakes of the macro bench cover it. The second is finding 13. It still stands in part: the threshold bench and its rows run with ten mismatch samples at every corner, and the margin between the highest rising threshold and the least settled amplitude holds at each corner, but only by about 1 mV at fast, a slow sample has its threshold below 0.5 V, and at the crossing of fast transistors with the high resistor corner READY never rises. Those three are on the pending list. The third is finding 12. It is fixed in the sequencer by deciding TIMEOUT at the (TCOUNT + 4)th gated edge, and the sequencer bench covers it with the and2 included and the EN rise swept over a whole REFCLK period.
+Three cases were raised on the plan after the second review. The first is finding 11. It is fixed, because the clock gate's flip-flops and latch are cleared while EN is low, and the two wakes of the macro bench cover it. The second is finding 13. It is fixed by the changes of findings 22 to 25: the threshold bench and its rows run with ten mismatch samples at every corner and at two crossings in CI, the highest rising threshold stays at least 0.1 V below the least settled amplitude everywhere, and no sample's rising threshold is below 0.5 V. The third is finding 12. It is fixed in the sequencer by deciding TIMEOUT at the (TCOUNT + 4)th gated edge, and the sequencer bench covers it with the and2 included and the EN rise swept over a whole REFCLK period.
 
 3 Threshold margin
 ------------------

@@ -58,3 +58,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.16 Conditional blocks in a deck with the kit's models
    The first attempt at the slow-growth wake placed its clamp inside an ngspice .if block, so that the free wake would not see it. With the kit's model files included, the .if broke the parameter evaluation of the models (undefined rrdl, cp1f and others). The clamp now hangs on 1e15 ohm links during the free wake, and its ramp starts after that run ends. The free wake's figures agree with the runs before the change to every printed digit at tt, fast and slow_rlow (wake bench, schematic).
+
+1.17 Phase noise estimate from a transient operating point
+   After the detector and comparator changed, the noise bench printed -128.95 dBc/Hz at tt with a net tank conductance of +5.8 mS, which an oscillating core cannot have. The deck's own op converged, but the operating points that .ac and .noise compute for themselves failed gmin and source stepping, and ngspice fell back to a transient operating point without a word in the figures. The bench now fails when the log shows that fallback or when the tail node of its operating point is more than 50 mV from the damped transient's, with tests of both. A 1 Tohm shunt from every node to ground (rshunt) lets every operating point converge, and the estimate is -120.82 dBc/Hz with -20.6 mS (noise bench, tt, schematic).

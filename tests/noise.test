@@ -105,6 +105,26 @@ test log-garbled {a figure that is not a number fails} -body {
     list [catch {noise::read_figures $path {amp_v f0_hz}} message] [regexp {not a number} $message]
 } -result {1 1}
 
+# ---------------------------------------------------------------- bias point
+
+test bias-running {a DC operating point at the settled tail passes} -body {
+    noise::check_bias 0.4975 0.4965 "Note: Source stepping completed"
+} -result {}
+
+test bias-tail-off {an operating point with the tail off fails} -body {
+    list [catch {noise::check_bias 1.585 0.447 "Note: Source stepping completed"} message] \
+        [regexp {not the running one} $message]
+} -result {1 1}
+
+test bias-tail-off-other-order {the check does not depend on which figure is larger} -body {
+    list [catch {noise::check_bias 0.447 1.585 ""} message] [regexp {not the running one} $message]
+} -result {1 1}
+
+test bias-transient-fallback {a transient operating point fails even at the right tail} -body {
+    list [catch {noise::check_bias 0.4965 0.4965 "Warning: source stepping failed\nNote: Transient op started"} message] \
+        [regexp {transient operating point} $message]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
