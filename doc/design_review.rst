@@ -25,25 +25,25 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Band near code 8 at tt, 60 fF LSB, fixed MIM sized from the pair's capacitance
      - tune bench, chosen code per corner
-     - code 7 nearest the band centre at every corner, 2.454, 2.451 and 2.448 GHz at tt, slow and fast, largest step 37.6 MHz at slow, after the fixed MIM was cut from 20 x 20 to 19.6 x 19.6 um (tune, schematic)
+     - code 7 nearest the band centre at every corner, 2.442, 2.443 and 2.439 GHz at tt, slow and fast, largest step 39.0 MHz at slow, with the fixed MIM at 18.4 x 18.4 um after the tail rose to 6.0 mA (tune, schematic)
    * - 2
      - Complementary stack leaves 0.1 V for the tail at ss, 1.62 V, -40 C
      - high
      - lvt pair in moderate inversion, standard-threshold tail
      - wake bench printing the tail VDS at slow
-     - tail VDS 0.41 V at slow, wake met at every corner (wake, schematic)
+     - tail VDS 0.32 V at slow and 0.22 V at the low resistor crossing with the 6.0 mA tail, wake met at every corner (wake, schematic)
    * - 3
      - Detector reference falls with the common mode at wake, READY with no amplitude
      - high
      - Replica copy of the detector on the common-mode sense, reset and clamp released by bias-good
      - ready_amplitude on the first READY rise at every corner
-     - 0.897 V worst at fast over the mismatch run, met (wake, schematic)
+     - 1.077 V worst at fast over the mismatch run, met, and 0.649 V least in the slow-growth wake (wake, schematic)
    * - 4
      - Uncorrected stages skew the duty by 4 to 10 % at slow
      - high
      - Duty loop around the whole output path with a replica of the output stage
      - duty bench with mismatch, buffer_stability, release_duty
-     - duty 47.95 to 52.77 % at tt and 48.91 to 52.01 % at fast over ten samples, but 45.88 to 56.07 % at slow, missed and pending; loop phase margin at least 80.5 degrees (duty and bufloop, schematic)
+     - duty 48.69 to 51.73, 46.43 to 53.93 and 49.39 to 51.22 % at tt, slow and fast over ten samples, met; loop phase margin at least 82.9 degrees (duty and bufloop, schematic)
    * - 5
      - Asynchronous gate enable cuts the first CLK pulse
      - high
@@ -67,13 +67,13 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Kick fired by bias-good
      - wake bench printing the tank voltage at bias-good
-     - tank at 5.2 mV when bias-good rises at tt, 35 mV at fast, so growth has already begun; READY at 18.0 ns (wake, schematic)
+     - with the 6.0 mA tail the 50 uV imbalance has grown to 146, 3 and 211 mV at tt, slow and fast when bias-good rises, so the kick no longer sets the start at tt and fast; READY at 23.0, 26.4 and 21.7 ns (wake, schematic)
    * - 9
      - Threshold window closes at 85 C
      - high
      - Tail near 4.6 mA, threshold near 0.6 V, mismatch at every corner
      - ready_amplitude_mismatch at every corner, threshold bench with mismatch
-     - ready_amplitude_mismatch met at every corner (wake, schematic); static rising threshold 0.815 V at most at fast against a least settled amplitude of 0.917 V (threshold and wake, fast, schematic)
+     - tail 6.0 mA; static rising threshold 0.664 V at most at fast against a least settled amplitude of 1.122 V over ten samples (threshold and wake, fast, schematic)
    * - 10
      - TIMEOUT from the reset release misses a READY that meets 120 ns
      - medium
@@ -85,7 +85,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Retiming flip-flops and latch cleared while EN is low
      - macro bench, two wakes, release_order the worse of the two
-     - both wakes of the macro bench release after READY, 77.8 ns least lag at slow (schematic)
+     - both wakes of the macro bench release after READY, 71.7 ns least lag at slow (schematic)
    * - 12
      - The and2 adds a partial REFCLK edge at EN and flags a READY that meets TCOUNT
      - high
@@ -97,7 +97,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Highest rising threshold 0.1 V below the least settled amplitude, wake time with mismatch
      - threshold bench with mismatch; wake_time_mismatch, settled_over_threshold, threshold_margin, threshold_floor
-     - margin split at 0.866 V and met at every corner, by about 1 mV at fast; threshold_floor missed at slow (0.495 V), pending (threshold and wake, schematic)
+     - margin split at 0.866 V and met at every corner with at least 0.15 V to spare, threshold_floor met with 0.608 V least (threshold and wake, schematic); see findings 22 to 25
    * - 14
      - Detector header leaks 0.93 uA in power-down at fast
      - high
@@ -115,25 +115,25 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Reference on its own supply
      - power and powerdown benches
-     - power and powerdown take the reference from a supply of its own, 6.35 mA at tt
+     - power and powerdown take the reference from a supply of its own, 7.74 mA at tt with the IREF pin counted
    * - 17
      - Standard PMOS with VDD across them leak past the budget
      - high
      - hvt for every such PMOS, or an hvt header
      - powerdown bench with the split per block
-     - 60.5 nA in all, split by block (powerdown, fast, schematic)
+     - 70.9 nA in all, split by block (powerdown, fast, schematic)
    * - 18
      - Power-down bench cannot see an IREF switch left closed
      - high
      - Power-down figure is the VDD pin plus the IREF pin
      - powerdown bench
-     - VDD pin plus IREF pin, 60.5 nA (powerdown, fast, schematic)
+     - VDD pin plus IREF pin, 70.9 nA (powerdown, fast, schematic)
    * - 19
      - CLK leaves 109 to 157 ns after EN
      - high
      - Synchroniser and gate flip-flop reset by EN alone
      - macro bench printing EN to the first CLK edge
-     - EN to the first CLK edge 112.0 ns worst, READY to CLK 77.8 to 79.8 ns (macro, schematic); gate within three periods in the seq bench
+     - EN to the first CLK edge 111.8 ns worst, READY to CLK 71.7 to 76.2 ns (macro, schematic); gate within three periods in the seq bench
    * - 20
      - A late-READY test contradicts finding 12
      - medium
@@ -151,7 +151,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Cross-coupled load of six 1 um fingers against diodes of four, output stage copying both diodes; thresholds taken statically from slow offset ramps and a ladder of held amplitudes
      - threshold bench, static method; threshold_hysteresis raised from 1 mV to 20 mV
-     - the static method gives 0.027, 0.21 and 0.015 mV on the old comparator at tt, slow and fast and 75 mV with a 4/0.5 cross pair; the new comparator gives @@HYS@@ (threshold, ten samples, schematic)
+     - the static method gives 0.027, 0.21 and 0.015 mV on the old comparator at tt, slow and fast and 75 mV with a 4/0.5 cross pair; the new comparator gives 67 to 87, 53 to 73 and 79 to 99 mV at tt, slow and fast over ten samples, and at least 53 mV at the three crossings (threshold, ten samples, schematic)
    * - 23
      - READY never rises at ff, 1.98 V, 85 C with the high resistor and capacitor corner
      - high
@@ -163,19 +163,19 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Level shift replaced by a divider of 14 like res_high_po units from the switched supply to the replica output; sinks sized for the weak corner; followers 16/0.6 and comparator input pair 32/0.5 for matching
      - threshold bench with ten samples at every corner and at the three crossings
-     - rising threshold 0.640 to 0.693 V at the low resistor crossing; lowest of all runs 0.583 V at ff, 1.62 V, 85 C (make crossing, schematic); @@MAINTHR@@
+     - rising threshold 0.640 to 0.693 V at the low resistor crossing; lowest of all runs 0.583 V at ff, 1.62 V, 85 C (make crossing, schematic); 0.617 to 0.671, 0.622 to 0.676 and 0.608 to 0.664 V at tt, slow and fast over ten samples (`signoff run signoff/rantank.toml`, schematic)
    * - 25
      - The wake bench reads the settled amplitude as the amplitude at READY, so ready_amplitude cannot fail on a low threshold
      - high
      - Second wake in the nominal run, with a clamp across the tank sensed at its common mode and released so that the amplitude grows at about 1 mV/ns through the threshold, printed under amp_at_ready_v
      - wake bench, nominal run of every corner and crossing
-     - on the old detector it read 0.487 V at ss, 1.62 V, -40 C, low resistor corner, below the 0.5 V floor; now 0.626 to 0.681 V over the crossings at 0.67 to 0.91 mV/ns (wake, nominal, schematic); @@SLOWWAKE@@
+     - on the old detector it read 0.487 V at ss, 1.62 V, -40 C, low resistor corner, below the 0.5 V floor; now 0.626 to 0.681 V over the crossings at 0.67 to 0.91 mV/ns (wake, nominal, schematic); 0.665, 0.677 and 0.649 V at tt, slow and fast (`signoff run signoff/rantank.toml`, schematic)
    * - 26
      - Duty cycle misses at slow with mismatch
      - high
-     - Not fixed yet
+     - No change to the clock gate yet
      - duty bench, ten samples at every corner
-     - @@DUTY@@, pending as duty_cycle
+     - met after the tail rose to 6.0 mA, 48.69 to 51.73, 46.43 to 53.93 and 49.39 to 51.22 % at tt, slow and fast over ten samples (duty, schematic); the stages outside the loop are unchanged, so the margin at slow is 1.4 %
    * - 27
      - Retiming flip-flops leave a metastable window at slow
      - medium
@@ -211,19 +211,19 @@ The plan was read against the specification by reviewers with no part in it, in 
      - low
      - None, the error delays READY and cannot raise it early
      - wake bench
-     - EN to READY @@WAKETIME@@ (wake, schematic)
+     - EN to READY 23.0, 26.4 and 21.7 ns at tt, slow and fast, and 28.6 ns at ff, 1.98 V, 85 C with the high resistor corner (wake, schematic)
    * - 33
      - freq_at_ready (stretch) rose from 0.107 to 0.290 % at fast
      - low
      - None yet, the row is a stretch row and gates nothing
      - wake bench
-     - @@FREQ@@
+     - 0.113, 0.017 and 0.230 % at tt, slow and fast, printed as a missed stretch row (wake, schematic)
    * - 34
      - Active current is above the plan's 6.8 mA budget, and the power bench left out the IREF pin
      - low
      - The power figure is now the VDD pin plus the IREF pin
      - power bench at tt
-     - @@POWER@@
+     - 7.74 mA at tt, of which 0.10 mA is the IREF pin, within the 8 mA limit (power, tt, schematic)
 
 2 Cases of the second review
 ----------------------------
@@ -233,30 +233,54 @@ Three cases were raised on the plan after the second review. The first is findin
 3 Threshold margin
 ------------------
 
-The 0.1 V of margin between the READY threshold and the settled amplitude is split at one amplitude, 0.866 V, because the threshold and wake benches share no results. The table below gives the figures it was chosen from, each the extreme of ten mismatch samples (threshold and wake benches, schematic, `signoff run signoff/rantank.toml`). The thresholds are static, extrapolated from two ramp rates.
+The 0.1 V of margin between the READY threshold and the settled amplitude is split at one amplitude, 0.866 V, at the three locked corners and at ff, 1.62 V, 85 C, because the threshold and wake benches share no results. The tank with the most loss, at ff, 1.98 V, 85 C with the high resistor and capacitor corner, settles lower, and there the split is 0.71 V. The table below gives the extremes of ten mismatch samples (threshold and wake benches, schematic, `signoff run` of signoff/rantank.toml and signoff/crossing.toml, and `make crossing` for the low resistor crossing). The thresholds are static: the comparator's trip points come from slow ramps of a differential offset both ways, and each is mapped to an amplitude through the detector's output at held LO amplitudes.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Split (V)
      - Highest rising threshold (V)
      - Lowest rising threshold (V)
      - Least hysteresis (mV)
      - Least settled amplitude (V)
    * - tt
-     - 0.744
-     - 0.603
-     - 1.7
-     - 0.963
+     - 0.866
+     - 0.671
+     - 0.617
+     - 67
+     - 1.154
    * - slow
-     - 0.641
-     - 0.495
-     - 6.9
-     - 1.058
-   * - fast
-     - 0.815
+     - 0.866
      - 0.676
-     - 0.63
-     - 0.917
+     - 0.622
+     - 53
+     - 1.237
+   * - fast
+     - 0.866
+     - 0.664
+     - 0.608
+     - 79
+     - 1.122
+   * - ff, 1.62 V, 85 C
+     - 0.866
+     - 0.639
+     - 0.583
+     - 69
+     - 1.068
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 0.71
+     - 0.642
+     - 0.587
+     - 79
+     - 0.788
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 0.866
+     - 0.693
+     - 0.640
+     - 53
+     - 1.491
 
-The split leaves 1 mV at fast on each side, so threshold_margin holds the rising threshold at or below 0.816 V and settled_over_threshold the settled amplitude at or above 0.916 V. threshold_floor holds the rising threshold at or above 0.5 V, so that READY never rises below the amplitude that the specification allows, and threshold_hysteresis holds the hysteresis at or above 1 mV, twice the shift that the bench's time step gives a threshold.
+threshold_margin holds the rising threshold at or below 0.816 V and settled_over_threshold the settled amplitude at or above 0.916 V. At the high resistor crossing the same pair of rows holds them at 0.66 and 0.76 V. threshold_floor holds the rising threshold at or above 0.5 V, so that READY never rises below the amplitude that the specification allows. threshold_hysteresis holds the hysteresis at or above 20 mV of amplitude. The comparator's input hysteresis of about 28 mV then matches the 28 mV peak-to-peak ripple of the hold node at a settled amplitude (wake bench, fast, schematic), so READY does not chatter.
+
+The hysteresis figures of the earlier threshold bench (1.7 to 7.4 mV at tt and 0.63 to 2.4 mV at fast) were the detector's lag read at two ramp rates. The static method gives 0.027, 0.21 and 0.015 mV for that comparator at tt, slow and fast.

@@ -42,10 +42,10 @@ Each failure met while designing is kept below with its cause and fix, in the or
    The first threshold bench ramped the amplitude once at 0.83 mV/ns and took each threshold where READY crossed. Near its trip point the comparator settles in about 7 ns, so each threshold trailed the amplitude by 3 to 5 mV, and the printed hysteresis of 10 to 25 mV was mostly that lag counted twice. A row holding the hysteresis above zero could not have failed. The bench now ramps up and down twice, at 2 and 1 mV/ns, and extrapolates each threshold to a static input. The static hysteresis is 0.63 mV at fast in the worst sample, which is on the pending list (threshold bench, schematic).
 
 1.11 Cause of the threshold's corner spread
-   Static trip points and the detector's transfer were separated at six corners (slow ramp of a differential DC input for the comparator, held LO amplitudes for the detector, scratch decks outside the project). The detector's transfer itself moved by less than 0.02 V of amplitude over the corners. The spread came from the level shift. Its 10 uA sink was a 1 um finger mirrored from the 10 um bias diode, and at tt it carried 7 uA, because the narrow finger copies the wide diode poorly. At ss, -40 C the hold and replica nodes sat near 0.3 V, so the shift sink ran with 0.18 V across it and carried less again. On top of that the shift followed the res_high_po sheet resistance (325 ohm per square, 14.5 % at the low and high corners). The shift was 0.104 V at ss, 1.62 V, -40 C with the low resistor corner and 0.235 V at ff, 1.98 V, 85 C with the high corner, which put the nominal zero of the detector output at 0.39 and 0.78 V of amplitude. The comparator added a systematic offset of 35 to 53 mV, because its output stage compared one diode current against a fixed 10 uA load. The shift is now a ratio of 14 like res_high_po units between the switched supply and the replica output (vref = vrep + (vdd - vrep) / 7), the sinks are four fingers each and sized for the weak corner, and the comparator's output stage copies both diodes. The nominal rising threshold then spans 0.589 to 0.642 V over the three corners and the three crossings (scratch threshold deck, schematic).
+   Static trip points and the detector's transfer were separated at six corners (slow ramp of a differential DC input for the comparator, held LO amplitudes for the detector, scratch decks outside the project). The detector's transfer itself moved by less than 0.02 V of amplitude over the corners. The spread came from the level shift. Its 10 uA sink was a 1 um finger mirrored from the 10 um bias diode, and at tt it carried 7 uA, because the narrow finger copies the wide diode poorly. At ss, -40 C the hold and replica nodes sat near 0.3 V, so the shift sink ran with 0.18 V across it and carried less again. On top of that the shift followed the res_high_po sheet resistance (325 ohm per square, 14.5 % at the low and high corners). The shift was 0.104 V at ss, 1.62 V, -40 C with the low resistor corner and 0.235 V at ff, 1.98 V, 85 C with the high corner, which put the nominal zero of the detector output at 0.39 and 0.78 V of amplitude. The comparator added a systematic offset of 35 to 53 mV, because its output stage compared one diode current against a fixed 10 uA load. The shift is now a ratio of 14 like res_high_po units between the switched supply and the replica output (vref = vrep + (vdd - vrep) / 7), the sinks are four fingers each and sized for the weak corner, and the comparator's output stage copies both diodes. The nominal rising threshold then spans 0.618 to 0.673 V over the three corners and the three crossings, with the comparator of section 1.12 (threshold bench, nominal run at each corner, schematic).
 
 1.12 Comparator without hysteresis
-   The comparator's cross-coupled load (1/0.5) was half its diode load (2/0.5), so the latch never closed and the rising and falling trip points coincided (finding 22). The load is now four 1 um fingers for each diode and five for each cross device, all at L = 1, so the latch trips at a current ratio of 1.25, which gives about +/- 8 mV at the comparator input and 50 to 60 mV of amplitude. Unit fingers keep the ratio to the finger count. A DC sweep in ngspice did not follow the latch's two branches reliably (at tt it gave the rising trip below the falling one), so the trip points are taken from slow transient ramps.
+   The comparator's cross-coupled load (1/0.5) was half its diode load (2/0.5), so the latch never closed and the rising and falling trip points coincided (finding 22). The load is now four 1 um fingers for each diode and six for each cross device, all at L = 1, so the latch trips at a current ratio of 1.5, which gives about +/- 14 mV at the comparator input and 53 to 99 mV of amplitude over the corners and samples (threshold bench, schematic). Unit fingers keep the ratio to the finger count. A first choice of five fingers gave only +/- 4.2 mV and 24 mV of amplitude, less than the 28 mV peak-to-peak ripple of the hold node at a settled amplitude (threshold and wake benches, tt and fast, schematic). A DC sweep in ngspice did not follow the latch's two branches reliably (at tt it gave the rising trip below the falling one), so the trip points are taken from slow transient ramps.
 
 1.13 Larger replica followers delayed READY
    The followers and replica followers were enlarged from 4/0.15 to 16/0.6 for matching. When bias-good turned the detector's header on, the replica's gate capacitance pulled the common-mode sense node (20 kohm sense resistors) from 1.32 to 2.13 V at tt, the replica's hold node charged to 1.43 V and bled down at 0.1 V/ns, and READY came 12 ns after bias-good instead of 6 ns (wake bench, tt, schematic). The sense resistors are now 5 kohm with a 10 x 10 um MIM, which holds the kick to 0.28 V, and READY comes 7.4 ns after bias-good with the 6.0 mA tail of section 1.14 (22.3 ns after EN, wake bench, tt, schematic). The lower resistors take 0.7 % off the settled amplitude.
