@@ -57,8 +57,8 @@ XSE1    sense_en    0 0 vdd vdd sense_enb  sky130_fd_sc_hd__inv_2
 XSE2    sense_enb   0 0 vdd vdd sense_eni  sky130_fd_sc_hd__inv_4
 
 Xbias   sense_eni sense_enb sense_iref vtail vbdet vbcmp biasok vdd 0   rantank_bias
-Xdet    tp tn biasok vbdet vpk vreplica vdd 0                           rantank_detector
-Xcmp    vpk vreplica biasok vbcmp sense_ready vdd 0                     rantank_comparator
+Xdet    tp tn biasok vbdet vpk vtap vdd 0                           rantank_detector
+Xcmp    vpk vtap biasok vbcmp sense_ready vdd 0                     rantank_comparator
 
 * tail gate line, loaded by a copy of the core's tail device
 RWT     vtail   vtailc  sky130_fd_pr__res_generic_m1 W=0.5 L=200 m=1
@@ -104,7 +104,7 @@ Btn     tns     0       V = {vcm} - 0.5 * v(offset) - {0.5 * lo_on} * v(amp) * s
 Rtp     tps     tp      {r_tank}
 Rtn     tns     tn      {r_tank}
 
-.save v(xdut.tp) v(xdut.tn) v(tp) v(tn) v(offset) v(vpk) v(vreplica) v(sense_ready) v(vdd)
+.save v(xdut.tp) v(xdut.tn) v(tp) v(tn) v(offset) v(vpk) v(vtap) v(sense_ready) v(vdd)
 .csparam a_low       = {a_low}
 .csparam half        = {vdd / 2}
 .csparam t_level     = {t_level}
@@ -160,7 +160,7 @@ reset
 * four LO cycles of each level are averaged, and the peak is taken from the
 * rms of the sine, which does not depend on where the time steps fall.
 tran 20p $&t_ladder
-let vdiff = v(vpk) - v(vreplica)
+let vdiff = v(vpk) - v(vtap)
 let vd    = v(tp) - v(tn)
 echo "time amp vdiff" > threshold_ladder.txt
 let level = 1
@@ -206,7 +206,7 @@ foreach stage 1 2 3
     end
     set rise_near = $&rise_offset
     let offset = v(tp) - v(tn)
-    let vdiff  = v(vpk) - v(vreplica)
+    let vdiff  = v(vpk) - v(vtap)
     let ready  = v(sense_ready)
     let vdd    = v(vdd)
     wrdata threshold_sweep_up.txt offset vdiff ready vdd
@@ -227,7 +227,7 @@ foreach stage 1 2 3
     end
     set fall_near = $&fall_offset
     let offset = v(tp) - v(tn)
-    let vdiff  = v(vpk) - v(vreplica)
+    let vdiff  = v(vpk) - v(vtap)
     let ready  = v(sense_ready)
     let vdd    = v(vdd)
     wrdata threshold_sweep_down.txt offset vdiff ready vdd
