@@ -152,7 +152,7 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and of every measurement script, with their cases |
 | doc/ | design review and failures |
 
-The whole of CI took 22.4 minutes on 8 cores on a fresh clone (`bash .ci/run`, 149 CPU-minutes): 1059 s for the benches of signoff/rantank.toml and 267 s for those of signoff/crossing.toml, within the 30 minutes that CI aims at. The table below gives what each bench cost in that run, each run on one core while the others ran beside it. The wake bench's nominal runs take longest, because they hold the slow-growth wake.
+The whole of CI took 22.4 and 19.5 minutes on 8 cores in the last two runs on a fresh clone (`bash .ci/run`, 149 and 127 CPU-minutes): 1059 and 929 s for the benches of signoff/rantank.toml and 267 and 225 s for those of signoff/crossing.toml, within the 30 minutes that CI aims at. The table below gives what each bench cost in the first of them, each run on one core while the others ran beside it. The wake bench's nominal runs take longest, because they hold the slow-growth wake.
 
 | Configuration | Bench | Runs | Time per run (s) | CPU (min) |
 |---|---|---|---|---|
