@@ -61,3 +61,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.17 Phase noise estimate from a transient operating point
    After the detector and comparator changed, the noise bench printed -128.95 dBc/Hz at tt with a net tank conductance of +5.8 mS, which an oscillating core cannot have. The deck's own op converged, but the operating points that .ac and .noise compute for themselves failed gmin and source stepping, and ngspice fell back to a transient operating point without a word in the figures. The bench now fails when the log shows that fallback or when the tail node of its operating point is more than 50 mV from the damped transient's, with tests of both. A 1 Tohm shunt from every node to ground (rshunt) lets every operating point converge, and the estimate is -120.82 dBc/Hz with -20.6 mS (noise bench, tt, schematic).
+
+1.18 Crossing configuration that judged the wrong rows and skipped the nominal run
+   The first `make crossing` ran each crossing with --corner, which puts every row at that corner in place of its own. At ff, 1.98 V, 85 C with the high resistor corner it therefore judged the 0.916 V row meant for the low supply crossing, missed it with 0.788 V, and stopped before the third crossing. The target now runs bench/crossing.toml once without --corner, and the third crossing has rows of its own there. The same run showed that a row with samples runs only the mismatch samples, so the slow-growth wake, which runs in the nominal run, was judged by no crossing row. Each crossing configuration now has rows without samples on the amplitude at READY and the rising threshold, which run the nominal case (make crossing and signoff/crossing.toml, schematic).

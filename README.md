@@ -96,15 +96,15 @@ The tune bench wakes the macro once for each of the 16 bank codes and measures t
 
 ### 1.4 READY threshold
 
-READY rises when the hold node of the peak detector exceeds vref, a tap of 14 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 7. The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input and 53 to 99 mV of amplitude.
+READY rises when the hold node of the peak detector exceeds vref, a tap of 14 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 7. The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input (13.99 and -13.92 mV at tt, `signoff sim signoff/rantank.toml threshold --corner tt --samples 0`, schematic) and 53 to 99 mV of amplitude over the ten samples of every corner (same CI run as the table).
 
 The threshold bench first wakes the oscillator at the same corner and takes the tank's running common mode from it. It then ramps a differential offset on TP and TN slowly both ways to find the comparator's static trip points, and holds the LO at a ladder of amplitudes to find the detector's output. Each trip point is mapped to an amplitude through that ladder. The figures are in the results table and in section 1.1, and the split of the 0.1 V margin is explained in section 3 of the rantank design review.
 
-The wake bench also runs a slow-growth wake in the nominal run of every corner. A clamp across the tank, biased from a replica at the tank's common mode, is released so that the amplitude grows at about 1 mV/ns through the threshold, and its amplitude at READY is printed as amp_at_ready_v beside the free wake's. On the old detector it read 0.487 V at the low resistor crossing, below the 0.5 V floor, which shows that the row can fail.
+The wake bench also runs a slow-growth wake in the nominal run of every corner. A clamp across the tank, biased from a replica at the tank's common mode, is released so that the amplitude grows at about 1 mV/ns through the threshold, and its amplitude at READY is printed as amp_at_ready_v beside the free wake's. On the old detector it read 0.487 V at the low resistor crossing, below the 0.5 V floor, which shows that the row can fail (`signoff sim bench/crossing.toml wake --corner slow_rlow --samples 0`, schematic, before the detector changed).
 
 ### 1.5 Buffer
 
-The duty, bufstart and bufloop benches run the whole analog part at code 7 with the gate held open. The duty figure is the cycle farthest from 50 % among the cycles from 70 to 80 ns, once the loop has settled. The loop's phase margin is measured in transient with a series source inserted into a copy of the buffer between the averager and the integrator's input. Start-up is taken from EN to the last instant that the integrator output, averaged over 2 ns to remove the LO ripple, is more than 10 mV from its final value.
+The duty, bufstart and bufloop benches run the whole analog part at code 7 with the gate held open. The figures below come from the same CI run as the table, on the schematic. The duty figure is the cycle farthest from 50 % among the cycles from 70 to 80 ns, once the loop has settled. The loop's phase margin is measured in transient with a series source inserted into a copy of the buffer between the averager and the integrator's input. Start-up is taken from EN to the last instant that the integrator output, averaged over 2 ns to remove the LO ripple, is more than 10 mV from its final value.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -118,7 +118,7 @@ ngspice has no periodic noise analysis, so the phase noise is an estimate. The n
 
 ### 1.7 Power-down current
 
-The powerdown bench wakes the macro once, holds EN low for 1.2 us with REFCLK running, and averages the last 1.1 us at fast (ff, 1.98 V, 85 C). The sequencer runs there as its Yosys netlist on the kit's cells, and IREF comes from a PMOS mirror on the bench's own supply. Each block's share is given below in nA.
+The powerdown bench wakes the macro once, holds EN low for 1.2 us with REFCLK running, and averages the last 1.1 us at fast (ff, 1.98 V, 85 C). The sequencer runs there as its Yosys netlist on the kit's cells, and IREF comes from a PMOS mirror on the bench's own supply. Each block's share is given below in nA (powerdown bench, fast, schematic, the same CI run as the table).
 
 | EN cells | Bias | Core | Detector | Comparator | Buffer | Load replica | Clock gate | Sequencer and and2 | IREF pin | Total |
 |---|---|---|---|---|---|---|---|---|---|---|
