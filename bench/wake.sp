@@ -65,7 +65,9 @@ Vdrop   rg      clgs    pwl(0 {v_hold} {t_release} {v_hold} {t_release + t_fast}
 +                           {t_low} {v_low} {t_knee} {v_knee} {t_end} {v_end} {t_end + 10n} {v_off})
 Rclg    clgs    clg     1k
 
-.save v(xdut.tp) v(xdut.tn) v(en) v(xdut.biasok) v(ready) v(xdut.xcore.ns)
+.save v(xdut.tp) v(xdut.tn) v(en) v(xdut.biasok) v(ready) v(xdut.xcore.ns) v(vdd)
+.save v(xdut.xcore.b0p) v(xdut.xcore.b0n) v(xdut.xcore.b1p) v(xdut.xcore.b1n)
+.save v(xdut.xcore.b2p) v(xdut.xcore.b2n)
 
 .control
 tran 5p 80n
@@ -101,6 +103,18 @@ let f_settled_ghz = f_settled * 1e-9
 meas tran tail_vds_v avg v(xdut.xcore.ns) from=75n to=80n
 meas tran vdiff_at_biasok_v find vd at=$&t_bok
 
+* inner nodes of the off bits 0 to 2 at code 8, settled
+meas tran peak_b0p max v(xdut.xcore.b0p) from=60n to=80n
+meas tran peak_b0n max v(xdut.xcore.b0n) from=60n to=80n
+meas tran peak_b1p max v(xdut.xcore.b1p) from=60n to=80n
+meas tran peak_b1n max v(xdut.xcore.b1n) from=60n to=80n
+meas tran peak_b2p max v(xdut.xcore.b2p) from=60n to=80n
+meas tran peak_b2n max v(xdut.xcore.b2n) from=60n to=80n
+meas tran vdd_end avg v(vdd) from=60n to=80n
+compose bank_peaks values $&peak_b0p $&peak_b0n $&peak_b1p $&peak_b1n $&peak_b2p $&peak_b2n
+let bank_node_peak_v = vecmax(bank_peaks)
+let bank_node_over_vdd_v = bank_node_peak_v - vdd_end
+
 echo "t_ready_ns = $&t_ready_ns"
 echo "t_bias_ns = $&t_bias_ns"
 echo "amp_at_ready_v = $&amp_at_ready_v"
@@ -109,6 +123,8 @@ echo "f_settled_ghz = $&f_settled_ghz"
 echo "f_error_at_ready_pct = $&f_error_at_ready_pct"
 echo "tail_vds_v = $&tail_vds_v"
 echo "vdiff_at_biasok_v = $&vdiff_at_biasok_v"
+echo "bank_node_peak_v = $&bank_node_peak_v"
+echo "bank_node_over_vdd_v = $&bank_node_over_vdd_v"
 
 * ---------------------------------------------------------------- slow wake
 * The measures take names of their own, so a READY that never rises leaves

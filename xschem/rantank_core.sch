@@ -83,13 +83,13 @@ T {matches XB0P} 260 2230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2400 0 0 {name=P0P L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 2430.0 0 1 {name=l39 sig_type=std_logic lab=b0p}
 C {lab_pin.sym} 80.0 2400.0 0 0 {name=l40 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 120.0 2370.0 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120.0 2370.0 0 1 {name=l41 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 120.0 2400.0 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {off bit held high to cut junction capacitance} 260 2390 0 0 0.25 0.25 {}
+T {off bit follows the tank DC, never above VDD} 260 2390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2560 0 0 {name=P0N L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120.0 2590.0 0 1 {name=l43 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 80.0 2560.0 0 0 {name=l44 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 120.0 2530.0 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120.0 2530.0 0 1 {name=l45 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 120.0 2560.0 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {matches XP0P} 260 2550 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 160 2720 0 0 {name=XD0A VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -130,13 +130,13 @@ T {matches XB1P} 1160 790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 960 0 0 {name=P1P L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020.0 990.0 0 1 {name=l67 sig_type=std_logic lab=b1p}
 C {lab_pin.sym} 980.0 960.0 0 0 {name=l68 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1020.0 930.0 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020.0 930.0 0 1 {name=l69 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1020.0 960.0 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {weak pull-up} 1160 950 0 0 0.25 0.25 {}
+T {ties the off bit to its tank node} 1160 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1120 0 0 {name=P1N L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020.0 1150.0 0 1 {name=l71 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 980.0 1120.0 0 0 {name=l72 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1020.0 1090.0 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020.0 1090.0 0 1 {name=l73 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1020.0 1120.0 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {matches XP1P} 1160 1110 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1060 1280 0 0 {name=XD1A VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -177,13 +177,13 @@ T {matches XB2P} 1160 2350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2520 0 0 {name=P2P L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020.0 2550.0 0 1 {name=l95 sig_type=std_logic lab=b2p}
 C {lab_pin.sym} 980.0 2520.0 0 0 {name=l96 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1020.0 2490.0 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020.0 2490.0 0 1 {name=l97 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1020.0 2520.0 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {weak pull-up} 1160 2510 0 0 0.25 0.25 {}
+T {ties the off bit to its tank node} 1160 2510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2680 0 0 {name=P2N L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020.0 2710.0 0 1 {name=l99 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 980.0 2680.0 0 0 {name=l100 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1020.0 2650.0 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020.0 2650.0 0 1 {name=l101 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1020.0 2680.0 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {matches XP2P} 1160 2670 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1060 2840 0 0 {name=XD2A VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -224,13 +224,13 @@ T {matches XB3P} 2060 790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 960 0 0 {name=P3P L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920.0 990.0 0 1 {name=l123 sig_type=std_logic lab=b3p}
 C {lab_pin.sym} 1880.0 960.0 0 0 {name=l124 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1920.0 930.0 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920.0 930.0 0 1 {name=l125 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1920.0 960.0 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {weak pull-up} 2060 950 0 0 0.25 0.25 {}
+T {ties the off bit to its tank node} 2060 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 1120 0 0 {name=P3N L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920.0 1150.0 0 1 {name=l127 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} 1880.0 1120.0 0 0 {name=l128 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1920.0 1090.0 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920.0 1090.0 0 1 {name=l129 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1920.0 1120.0 0 1 {name=l130 sig_type=std_logic lab=vdd}
 T {matches XP3P} 2060 1110 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1960 1280 0 0 {name=XD3A VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
