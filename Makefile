@@ -44,6 +44,7 @@ test: build
 	tclsh tests/settle.test
 	tclsh tests/bufloop.test
 	tclsh tests/sweep.test
+	tclsh tests/window.test
 	tclsh tests/threshold.test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

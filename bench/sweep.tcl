@@ -55,6 +55,7 @@ proc sweep::step {path} {
         name      $name \
         lag_ns    [expr {([lindex $rises 0] - $enable) * 1e9}] \
         duty_pct  [release::worst_duty $duties] \
+        period_ns [expr {$period * 1e9}] \
         runt      $runt]
 }
 
