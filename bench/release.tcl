@@ -1,13 +1,19 @@
 # ----------------------------------------------------------------------------
 # release.tcl                          Wake and release figures from a trace
 # ----------------------------------------------------------------------------
-# Reads a wrdata file whose columns are time en ready clk vdd idd, with idd the
-# current drawn from the supply (positive). Every EN rise starts a wake that
-# lasts until the next EN fall. Prints the worst of all wakes.
+# Reads a wrdata file whose columns are time en ready clk vdd idd refclk, with
+# idd the current drawn from the supply (positive) and refclk the gated REFCLK
+# at the sequencer. Every EN rise starts a wake that lasts until the next EN
+# fall. The last wake is the placed wake, in which READY follows a REFCLK rise
+# closely. The others give the worst-of figures.
 
 namespace eval release {
-    variable columns {time en ready clk vdd idd}
+    variable columns {time en ready clk vdd idd refclk}
     variable cycles  8
+
+    # The bench aims READY 35 ps after the REFCLK rise. 100 ps leaves room for
+    # its prediction and keeps the figure within 0.1 ns of the slowest phase.
+    variable gap_max 100e-12
 }
 
 proc release::fail {message} {
@@ -181,6 +187,8 @@ proc release::wake {trace enable stop number} {
     }
 
     return [dict create \
+        ready            $ready \
+        first            $first \
         t_ready_ns       [expr {($ready - $enable) * 1e9}] \
         release_lag_ns   [expr {($first - $ready) * 1e9}] \
         release_duty_pct [worst_duty $duties] \
@@ -199,11 +207,54 @@ proc release::worst_duty {duties} {
     return $worst
 }
 
+# The placed wake must have READY at most gap_max after a REFCLK rise, and its
+# first CLK edge after the third REFCLK rise from there, which shows that the
+# sequencer missed READY on that rise. Only then is it the slowest phase.
+proc release::placed {trace enable stop number} {
+    variable gap_max
+    set figures [wake $trace $enable $stop $number]
+    set ready [dict get $figures ready]
+    set first [dict get $figures first]
+
+    set rises [between [crossings $trace refclk rise] $enable $stop]
+    set edge ""
+    set later {}
+    foreach rise $rises {
+        if {$rise < $ready} {
+            set edge $rise
+        } else {
+            lappend later $rise
+        }
+    }
+    if {$edge eq ""} {
+        fail "placed wake: no REFCLK rise between EN rise and READY"
+    }
+    set gap [expr {$ready - $edge}]
+    if {$gap > $gap_max} {
+        fail [format "placed wake: READY %.1f ps after the REFCLK rise at %.4f ns, more than %.0f ps" \
+            [expr {$gap * 1e12}] [expr {$edge * 1e9}] [expr {$gap_max * 1e12}]]
+    }
+    if {[llength $later] < 3} {
+        fail "placed wake: fewer than three REFCLK rises after READY"
+    }
+    set third [lindex $later 2]
+    if {$first < $third} {
+        fail [format "placed wake: first CLK edge at %.4f ns comes before the third REFCLK rise at %.4f ns, so READY was taken on the rise at %.4f ns" \
+            [expr {$first * 1e9}] [expr {$third * 1e9}] [expr {$edge * 1e9}]]
+    }
+
+    return [dict create \
+        t_clk_worst_ns          [dict get $figures t_clk_ns] \
+        t_ready_placed_ns       [dict get $figures t_ready_ns] \
+        t_refclk_placed_ns      [expr {($edge - $enable) * 1e9}] \
+        ready_after_refclk_ps   [expr {$gap * 1e12}]]
+}
+
 proc release::figures {trace} {
     set enables [crossings $trace en rise]
     set disables [crossings $trace en fall]
-    if {[llength $enables] == 0} {
-        fail "no EN rise in the trace"
+    if {[llength $enables] < 2} {
+        fail "[llength $enables] EN rises in the trace, at least one wake and the placed wake needed"
     }
     set end [lindex [dict get $trace time] end]
 
@@ -215,11 +266,15 @@ proc release::figures {trace} {
         if {$stop eq ""} {
             set stop $end
         }
-        lappend wakes [wake $trace $enable $stop $number]
+        if {$number == [llength $enables]} {
+            set result [placed $trace $enable $stop $number]
+        } else {
+            lappend wakes [wake $trace $enable $stop $number]
+        }
     }
 
-    # worst over the wakes
-    set result [dict create wakes [llength $wakes]]
+    # worst over the wakes before the placed one
+    dict set result wakes [llength $wakes]
     foreach {name pick} {t_ready_ns max release_lag_ns min t_clk_ns max e_wake_pj max} {
         set values {}
         foreach w $wakes {
@@ -243,7 +298,8 @@ proc release::main {argv} {
     }
     set result [figures [read_trace [lindex $argv 0]]]
     puts "wakes = [dict get $result wakes]"
-    foreach name {t_ready_ns release_lag_ns release_duty_pct t_clk_ns e_wake_pj} {
+    foreach name {t_ready_ns release_lag_ns release_duty_pct t_clk_ns e_wake_pj
+            t_clk_worst_ns t_ready_placed_ns t_refclk_placed_ns ready_after_refclk_ps} {
         puts "$name = [format %.4f [dict get $result $name]]"
     }
 }
