@@ -44,24 +44,60 @@ proc clock_edges {bursts} {
     return $edges
 }
 
+# square waves {start period cycles} to edge times
+proc square_edges {waves} {
+    set edges {}
+    foreach wave $waves {
+        lassign $wave start period cycles
+        for {set k 0} {$k < $cycles} {incr k} {
+            set rise [expr {$start + $k * $period}]
+            lappend edges $rise [expr {$rise + $period / 2.0}]
+        }
+    }
+    return $edges
+}
+
+# placed wake added to a case that has no refclk of its own
+set standard_placed {
+    en     {300 430}
+    ready  {320}
+    clk    {{414.5 0.4 50 40 50 50 50 50 50 50 50}}
+    refclk {{288.72 31.25 6}}
+}
+
+proc complete {case} {
+    global standard_placed
+    if {[dict exists $case refclk]} {
+        return $case
+    }
+    foreach name {en ready clk} {
+        dict set case $name [concat [dict get $case $name] [dict get $standard_placed $name]]
+    }
+    dict set case refclk [dict get $standard_placed refclk]
+    return $case
+}
+
 # write a trace in the bench's wrdata form, times in s
-proc write_trace {path case {columns {time en ready clk vdd idd}}} {
+proc write_trace {path case {columns {time en ready clk vdd idd refclk}}} {
     global supply ramp
-    set en    [dict get $case en]
-    set ready [dict get $case ready]
-    set clk   [clock_edges [dict get $case clk]]
+    set case   [complete $case]
+    set en     [dict get $case en]
+    set ready  [dict get $case ready]
+    set clk    [clock_edges [dict get $case clk]]
+    set refclk [square_edges [dict get $case refclk]]
     set times {0.0}
-    foreach edge [concat $en $ready $clk] {
+    foreach edge [concat $en $ready $clk $refclk] {
         lappend times [expr {$edge - $ramp / 2.0}] [expr {$edge + $ramp / 2.0}]
     }
-    lappend times 300.0
+    lappend times 500.0
     set times [lsort -real -unique $times]
 
     set f [open $path w]
     puts $f " [join $columns {   }]"
     foreach t $times {
         set row [dict create time [expr {$t * 1e-9}] en [level $en $t] \
-            ready [level $ready $t] clk [level $clk $t] vdd $supply idd [dict get $case idd]]
+            ready [level $ready $t] clk [level $clk $t] vdd $supply \
+            idd [dict get $case idd] refclk [level $refclk $t]]
         set fields {}
         foreach column $columns {
             lappend fields [format %.9e [dict get $row $column]]
@@ -123,11 +159,18 @@ test missing-column {a trace without the supply current fails} -body {
     list [expr {$code != 0}] [regexp {idd} $out]
 } -result {1 1}
 
+test missing-refclk {a trace without the gated REFCLK fails} -body {
+    set path [file join $scratch no_refclk.txt]
+    write_trace $path $good {time en ready clk vdd idd}
+    lassign [run $path] code out
+    list [expr {$code != 0}] [regexp {refclk} $out]
+} -result {1 1}
+
 test garbled-line {a line that is not numbers fails} -body {
     set path [file join $scratch garbled.txt]
     write_trace $path $good
     set f [open $path a]
-    puts $f " 3.0e-07 1.8 nan? 0.0 1.8 1e-3"
+    puts $f " 5.0e-07 1.8 nan? 0.0 1.8 1e-3 0.0"
     close $f
     lassign [run $path] code out
     list [expr {$code != 0}] [regexp {not a number} $out]
@@ -137,7 +180,7 @@ test short-line {a cut line fails} -body {
     set path [file join $scratch cut.txt]
     write_trace $path $good
     set f [open $path a]
-    puts $f " 3.0e-07 1.8"
+    puts $f " 5.0e-07 1.8"
     close $f
     lassign [run $path] code out
     list [expr {$code != 0}] [regexp {fields} $out]
