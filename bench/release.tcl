@@ -208,8 +208,9 @@ proc release::worst_duty {duties} {
 }
 
 # The placed wake must have READY at most gap_max after a REFCLK rise, and its
-# first CLK edge after the third REFCLK rise from there, which shows that the
-# sequencer missed READY on that rise. Only then is it the slowest phase.
+# first CLK edge after the third REFCLK rise that follows READY, which shows
+# that the sequencer missed READY on the rise before it. Only then is it the
+# slowest phase.
 proc release::placed {trace enable stop number} {
     variable gap_max
     set figures [wake $trace $enable $stop $number]
