@@ -30,10 +30,10 @@ wake: build
 macro: build
 	signoff sim signoff/rantank.toml macro --corner tt
 
-# wake and threshold at the three corner crossings with ten samples, outside
-# CI; signoff/crossing.toml holds two of them in CI
+# every block's shortest bench at the three corner crossings, outside CI;
+# signoff/crossing.toml holds the wake and threshold rows of two of them in CI
 crossing: build
-	signoff sim bench/crossing.toml wake threshold --samples 10 --out build/signoff/crossing
+	signoff sim bench/crossing.toml wake threshold duty bufstart release --samples 10 --out build/signoff/crossing
 
 test: build
 	tclsh tests/spiral.test

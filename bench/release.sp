@@ -35,9 +35,9 @@ XE1     en      0 0 vdd vdd enb  sky130_fd_sc_hd__inv_2
 XE2     enb     0 0 vdd vdd eni  sky130_fd_sc_hd__inv_4
 
 * buffer, load replica and clock gate
-Xbuf    tp  eni enb ck  vdd 0               rantank_buffer
+Xbuf    tp  eni enb ck clk gate vdd 0      rantank_buffer
 Xload   tn  eni enb vdd 0                   rantank_buffer_load
-Xgate   ck  gate_en eni enb clk vdd 0       rantank_clkgate
+Xgate   ck  gate_en eni enb clk gate vdd 0 rantank_clkgate
 
 * wires and CLK load
 Cwck    ck      0       15f

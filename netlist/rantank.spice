@@ -20,9 +20,9 @@ Xbias   eni enb iref vtail vbdet vbcmp biasok vdd_bias vss          rantank_bias
 Xcore   tp tn vtailc biasok code3 code2 code1 code0 vdd_core vss    rantank_core
 Xdet    tp tn biasok vbdet vpk vref vdd_det vss                     rantank_detector
 Xcmp    vpk vref biasok vbcmp ready vdd_cmp vss                     rantank_comparator
-Xbuf    tp eni enb ck vdd_buf vss                                   rantank_buffer
+Xbuf    tp eni enb ck clk gate vdd_buf vss                          rantank_buffer
 Xload   tn eni enb vdd_load vss                                     rantank_buffer_load
-Xgate   ck gate_en eni enb clk vdd_gate vss                         rantank_clkgate
+Xgate   ck gate_en eni enb clk gate vdd_gate vss                    rantank_clkgate
 Xspiral sp sn vss                                              rantank_spiral
 
 * tank wiring: 50 um of 10 um met5 to the spiral, routing to the taps

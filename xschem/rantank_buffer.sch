@@ -9,6 +9,8 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=tp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=enb}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ck}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=clk}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=gate}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 T {input coupling and bias} 0 60 0 0 0.4 0.4 {}
@@ -143,10 +145,10 @@ C {lab_pin.sym} 100 3790 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {50 fF as on CLK, a half-size replica missed CLK by 2 %} 260 3750 0 0 0.25 0.25 {}
 T {duty average and reference} 900 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=RA W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 130 0 0 {name=l84 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1000 130 0 0 {name=l84 sig_type=std_logic lab=arep}
 C {lab_pin.sym} 1000 190 0 0 {name=l85 sig_type=std_logic lab=vavg}
 C {lab_pin.sym} 980 160 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {10 kohm, ripple stays within the OTA input range} 1160 150 0 0 0.25 0.25 {}
+T {10 kohm from the replica, ripple within the OTA input range} 1160 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=CA model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 290 0 0 {name=l87 sig_type=std_logic lab=vavg}
 C {lab_pin.sym} 1000 350 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -262,3 +264,41 @@ C {lab_pin.sym} 1880 1120 0 0 {name=l155 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1920 1150 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1120 0 1 {name=l157 sig_type=std_logic lab=vss}
 T {turns the trip-point copy off after the precharge} 2060 1110 0 0 0.25 0.25 {}
+T {loop input select} 2700 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 160 0 0 {name=RAC W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 130 0 0 {name=ls1 sig_type=std_logic lab=aclk}
+C {lab_pin.sym} 2800 190 0 0 {name=ls2 sig_type=std_logic lab=vavg}
+C {lab_pin.sym} 2780 160 0 0 {name=ls3 sig_type=std_logic lab=vss}
+T {matches XRA, from CLK once the gate is open} 2960 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MSRN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 290 0 1 {name=ls4 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2780 320 0 0 {name=ls5 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 2820 350 0 1 {name=ls6 sig_type=std_logic lab=arep}
+C {lab_pin.sym} 2820 320 0 1 {name=ls7 sig_type=std_logic lab=vss}
+T {replica in while the gate is closed} 2960 310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 480 0 0 {name=MSRP L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 510 0 1 {name=ls8 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2780 480 0 0 {name=ls9 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 2820 450 0 1 {name=ls10 sig_type=std_logic lab=arep}
+C {lab_pin.sym} 2820 480 0 1 {name=ls11 sig_type=std_logic lab=vdd}
+T {wider, the PMOS passes the high rail} 2960 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=MSCN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 610 0 1 {name=ls12 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2780 640 0 0 {name=ls13 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 2820 670 0 1 {name=ls14 sig_type=std_logic lab=aclk}
+C {lab_pin.sym} 2820 640 0 1 {name=ls15 sig_type=std_logic lab=vss}
+T {CLK in, so the gate stages are inside the loop} 2960 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=MSCP L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 830 0 1 {name=ls16 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2780 800 0 0 {name=ls17 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 2820 770 0 1 {name=ls18 sig_type=std_logic lab=aclk}
+C {lab_pin.sym} 2820 800 0 1 {name=ls19 sig_type=std_logic lab=vdd}
+T {matches XMSRP} 2960 790 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 2860 960 0 0 {name=XSL1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2820 960 0 0 {name=ls20 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2900 960 0 1 {name=ls21 sig_type=std_logic lab=selb}
+T {one small load on the latch output} 2960 950 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 2860 1120 0 0 {name=XSL2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2820 1120 0 0 {name=ls22 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 2900 1120 0 1 {name=ls23 sig_type=std_logic lab=sel}
+T {hvt PMOS of the kit cell, off in power-down} 2960 1110 0 0 0.25 0.25 {}

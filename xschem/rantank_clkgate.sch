@@ -10,6 +10,7 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=gate_en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=enb}
 C {opin.sym} -400 160 0 0 {name=p5 lab=clk}
+C {opin.sym} -400 280 0 0 {name=p8 lab=gate}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 T {first retiming flip-flop} 0 60 0 0 0.4 0.4 {}
