@@ -31,9 +31,12 @@ macro: build
 	signoff sim signoff/rantank.toml macro --corner tt
 
 # every block's shortest bench at the three corner crossings, outside CI;
-# signoff/crossing.toml holds the wake and threshold rows of two of them in CI
+# signoff/crossing.toml holds the wake and threshold rows of two of them in CI.
+# --samples applies to every bench of a call, so the benches whose rows have
+# no samples run apart.
 crossing: build
-	signoff sim bench/crossing.toml wake threshold duty bufstart release --samples 10 --out build/signoff/crossing
+	signoff sim bench/crossing.toml wake threshold duty --samples 10 --out build/signoff/crossing
+	signoff sim bench/crossing.toml bufstart release --samples 0 --out build/signoff/crossing_nominal
 
 test: build
 	tclsh tests/spiral.test

@@ -173,15 +173,15 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 26
      - Duty cycle misses at slow with mismatch
      - high
-     - No change to the clock gate yet
+     - The duty loop averages CLK once the clock gate's latch is open and the replica before, so every stage of the output path is inside the loop
      - duty bench, ten samples at every corner
-     - met after the tail rose to 6.0 mA, 48.69 to 51.73, 46.43 to 53.93 and 49.39 to 51.22 % at tt, slow and fast over ten samples (duty, schematic); the stages outside the loop are unchanged, so the margin at slow is 1.4 %
+     - 50.31 to 51.31, 51.18 to 52.25 and 50.15 to 51.07 % at tt, slow and fast, sigma near 0.33 % (duty, schematic); before the change 43.41 to 56.12 % at slow
    * - 27
      - Retiming flip-flops leave a metastable window at slow
      - medium
-     - Not fixed yet
-     - release bench bisection (not built)
-     - not run, pending as release_window
+     - Four retiming flip-flops instead of two; the row is missed after three recorded attempts, because the latch still samples gate_en at the flip and the stages only narrow that phase
+     - release bench, bisection of the gate_en delay to 10 fs at slow, project row release_window
+     - 42.13 % at slow with four flip-flops, 19.8 % with two (release, schematic); release sweep 46.75 %; listed as missed in signoff/pending
    * - 28
      - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
      - medium
@@ -191,15 +191,15 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 29
      - Off bank bits swing above the supply
      - medium
-     - Not fixed yet
-     - wake bench printing an off bit's peak (not built)
-     - not run, pending as bank_node_swing
+     - Each off bit's inner nodes are tied to their own tank node through the bias PMOS, so they sit at the tank's DC level
+     - wake bench printing the peak of the off bits' inner nodes at code 8, rows bank_node_swing (at most 1.98 V) and bank_node_junction (at most 0.1 V above VDD) at every corner and at the crossings
+     - 1.755, 1.575 and 1.948 V at tt, slow and fast, below the supply, and 1.588, 1.850 and 1.642 V at the three crossings (wake, nominal, schematic); 2.415 V at fast before the change
    * - 30
      - EN to the first CLK edge is not measured at its worst REFCLK phase
      - medium
-     - Not fixed yet
-     - macro bench at the worst phase (not built)
-     - not run, pending as first_clk_worst_phase
+     - Third wake in the macro bench, with REFCLK moved during the sleep before it so that a gated REFCLK rise lands 35 ps before READY; the post script fails unless READY comes at most 100 ps after that rise and CLK starts after the third rise that follows it
+     - macro bench at tt, slow and fast; tests of the release script
+     - see the README's wake and release table for the figures of the CI run; 86.41 ns at tt at the best phase (scratch copy of the macro deck)
    * - 31
      - After a short sleep the latch keeps its READY state and vref lags the hold node at release, so READY pulses for 1.3 to 1.4 ns at ff, 1.98 V, 85 C, high resistor corner (two of ten samples, 3 ns sleep)
      - high

@@ -27,10 +27,10 @@ Each failure met while designing is kept below with its cause and fix, in the or
    The first noise bench ran .noise on the whole analog part with EN high. Newton, gmin stepping and source stepping all failed, and ngspice's pseudo-transient operating point kept oscillating for more than 7 minutes without settling. The bench now settles the bias point in a 30 ns transient with 20 ohm across the tank, writes every node voltage of its last point as a nodeset, and runs .ac and .noise without the resistor. Source stepping then converges at once, with TP and TN equal to 0.1 mV, and the estimate takes about 40 s at tt (noise bench, tt, schematic).
 
 1.6 Duty cycle with mismatch at slow
-   The duty bench with ten mismatch samples gave 45.88 to 56.07 % at slow (ss, 1.62 V, -40 C), so one sample misses 55 %, while tt gave 47.95 to 52.77 % and fast 48.91 to 52.01 %. In the failing sample the loop holds its replica of the output stage at 50.68 % and the averager matches the reference to 0.2 mV, so the loop itself works. The 5.4 % between the replica and CLK builds up in the clock gate's own NAND and inverters, which the loop does not see and whose devices do not match the replica's. At slow each of these stages skews the duty by 6 to 8 % on its own, so a small mismatch moves it by 1 to 2 % per stage. The fix lies in the clock gate, with larger devices in its NAND and first two inverters and in their replica in the buffer, or a loop taken from CLK itself. It is not made yet, and duty_cycle stays on the pending list (duty bench, slow, schematic).
+   The duty bench with ten mismatch samples gave 45.88 to 56.07 % at slow (ss, 1.62 V, -40 C), so one sample missed 55 %, while tt gave 47.95 to 52.77 % and fast 48.91 to 52.01 %. In the failing sample the loop held its replica of the output stage at 50.68 % and the averager matched the reference to 0.2 mV, so the loop itself worked. The 5.4 % between the replica and CLK built up in the clock gate's own NAND and inverters, which the loop did not see and whose devices do not match the replica's. At slow each of these stages skews the duty by 6 to 8 % on its own, so a small mismatch moves it by 1 to 2 % per stage. After the tail rose to 6.0 mA the same bench gave 46.43 to 53.93 % at slow, and after two retiming flip-flops were added to the clock gate, which changes the mismatch draws of every device after them, 43.41 to 56.12 % with a sigma of 3.6 %, so the earlier pass had been luck (duty bench, slow, ten samples, schematic). The loop's averager now takes CLK itself once the latch of the clock gate has opened, and the replica before that, through a pair of transmission gates driven from the latch output. Every stage of the output path is then inside the loop, and the duty is 50.31 to 51.31, 51.18 to 52.25 and 50.15 to 51.07 % at tt, slow and fast with a sigma near 0.33 % (`signoff sim signoff/rantank.toml duty --samples 10`, schematic).
 
-1.7 Release window at slow between the sweep's steps
-   The release bench sweeps gate_en over one CK period in 20 ps steps at slow and gives 45.96 % worst, with no runt (release bench, slow, schematic). Finer runs outside the bench, between the steps at 357.2 and 357.4 ps of REFCLK delay, found a window of about 0.1 ps in which the first CLK cycle is short, down to 38.6 %. Each master latch of the retiming flip-flops needs nearly the whole CK-low phase (about 200 ps) to be written at slow, so the second flip-flop captures only if the first resolves within about 80 ps. Inside the window the second stage's output is up to 100 ps late and the gate rises at or after the CK edge. About two wakes in ten thousand at slow would see it. Widening the master keepers alone gave nothing, and a local buffer on gate_en with larger master and slave devices made the second flip-flop capture but loaded CK enough to bring the first cycle to 45.65 %. The fix needs new sizes for the masters, an input buffer and more drive in the CLK driver chain together, and is not made yet. The window is on the pending list as release_window.
+1.7 Release window at slow
+   The release bench swept gate_en over one CK period in 20 ps steps at slow and gave 45.96 % worst, with no runt, while finer runs between two steps found a window of about 0.1 ps in which the first CLK cycle was short. The bench now bisects the gate_en delay to 10 fs at the phase where the first CLK edge moves by one CK period and prints the worst first-eight-cycle duty of both bounds. On the gate with two retiming flip-flops the early bound gave a 19.8 % runt (release bench, slow, schematic). Each master latch needs nearly the whole CK-low phase to be written at slow. Near the flip the master node crosses 133 ps after gate_en, its inverter 72 ps later and the keeper node 123 ps after that, so with a clock to Q of 121 to 150 ps each stage has only 60 to 80 ps to resolve. The clock gate was then simulated alone with the CK and gate_en waveforms recorded from the bench, bisected the same way (scratch deck, slow, schematic), in six attempts. A third flip-flop shrank the phase in which the first cycle falls below 45 % from about 100 fs to 1 to 10 fs (45.39 % at the bound). Wider master keepers made it worse (42.39 %), because the keeper's pass gate fights a freshly written master. lvt master loops gave 37.03 % and an hvt keeper pull-up of 2.0 um gave 26.14 %. A standard-threshold keeper pull-up gave 45.87 % but puts VDD across a standard PMOS in power-down, and behind an hvt header the same pull-up gave 42.66 %. In the release bench a third flip-flop gave 44.78 % and a fourth 45.38 %, with the release sweep at 45.80 and 45.62 % because each flip-flop loads CK. The gate keeps four flip-flops. With the duty loop's select inverter on the latch output the bound fell to 42.13 % (release bench, slow, schematic). The latch samples gate_en at the flip whatever the stages in front of it, so more stages only narrow the phase in which it does, and the figure depends on how close the 10 fs bounds fall to the flip. A fix needs flip-flops whose masters settle in well under half a CK period at slow. The row release_window is listed as missed.
 
 1.8 READY threshold spread and hysteresis
    The threshold bench with ten mismatch samples gives static rising thresholds of 0.603 to 0.744 V at tt, 0.495 to 0.641 V at slow and 0.676 to 0.815 V at fast, a sigma near 0.05 V against the 0.08 V at 3 sigma of the budget (threshold bench, schematic). One slow sample would raise READY below 0.5 V on a slowly growing tank, and at fast the 0.1 V between the highest threshold and the least settled amplitude (0.917 V) is met with about 1 mV to spare. A hand estimate from the kit's mismatch coefficients, not simulated, puts most of the spread in the comparator's 4/0.5 lvt input pair, the 1/0.5 sink that sets the detector's offset through XRO, and the 4/0.15 followers. The static hysteresis is 1.7 to 7.4 mV at tt and only 0.63 to 2.4 mV at fast, so the comparator's hysteresis nearly vanishes there. A first attempt with an 8/1 input pair and 2/1 sinks was reverted, because the longer sinks no longer matched the 0.5 um bias diode, carried about 16 uA instead of 10 uA and raised the threshold above 0.9 V. A second attempt should keep the sinks at the diode's length and scale the pair and followers by area alone. threshold_floor and threshold_hysteresis stay on the pending list.
@@ -64,3 +64,22 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.18 Crossing configuration that judged the wrong rows and skipped the nominal run
    The first `make crossing` ran each crossing with --corner, which puts every row at that corner in place of its own. At ff, 1.98 V, 85 C with the high resistor corner it therefore judged the 0.916 V row meant for the low supply crossing, missed it with 0.788 V, and stopped before the third crossing. The target now runs bench/crossing.toml once without --corner, and the third crossing has rows of its own there. The same run showed that a row with samples runs only the mismatch samples, so the slow-growth wake, which runs in the nominal run, was judged by no crossing row. Each crossing configuration now has rows without samples on the amplitude at READY and the rising threshold, which run the nominal case (make crossing and signoff/crossing.toml, schematic).
+
+1.19 Off bank bits above the supply
+   An off bit's inner nodes were held at VDD by long PMOS and followed the tank through their MIM. With the 6.0 mA tail the wake bench, now printing their peak at code 8, gave 2.415 V at fast, 0.435 V above the supply, where the PMOS's drain junction clamps the node on every cycle (wake bench, fast, schematic). The PMOS now ties each inner node to its own tank node, so an off bit sits at the tank's DC level and its MIM holds no DC voltage. The peak is 1.755, 1.575 and 1.948 V at tt, slow and fast, each below its supply, and 1.588, 1.850 and 1.642 V at the three crossings (wake bench, nominal, schematic). At ss, 1.62 V, -40 C with the low resistor corner the inner node follows the tank node 22 mV above the supply, which the row on the junction allows up to 0.1 V. The settled frequency at code 8 fell by 4 MHz at fast (2.4123 to 2.4083 GHz), because the off switches now see less reverse bias.
+
+1.20 Averager switches near half the supply
+   The first select of the duty loop placed its transmission gates between the averaging resistors and the averaging node, which sits near half the supply. At ss, -40 C neither device of a gate conducts well there, CLK's average read about 0.12 V above the averaging node, and the duty went to 56.34 to 56.79 % (duty bench, slow, ten samples, schematic). The gates now sit between CLK or the replica and their resistors, where they pass the rails, and the nominal duty is 51.75 % at slow. A PMOS twice as wide moved it only to 51.60 %, so the remaining offset is not the gates' resistance.
+
+1.21 Bisection lost its final delay
+   The first run of the release bench's bisection printed window_delay_ps empty although the bisection finished. A vector first assigned after a transient belongs to that run's plot and is gone in the next one (release bench, slow, schematic). Every vector kept across runs is now created before the first transient.
+
+1.22 Second transient with the co-simulated sequencer
+   A second tran in one ngspice session, with or without reset, leaves d_cosim with no ports ("mismatched XSPICE/co-simulator input counts: 7/0") and gate_en never rises, because Icarus is started once per session (scratch deck of the sequencer, tt). The macro bench therefore places its third wake in the same transient. It halts with stop during the sleep, moves REFCLK with alter and continues with resume.
+
+1.23 Vector elements in alter
+   A control line does not substitute $&p[2] ("no such variable"), and alter then leaves the source unchanged without stopping the run. Each value is now copied into a scalar vector first, and the post script's placement check fails on a REFCLK that was not moved (macro bench, tt, schematic).
+
+1.24 Frequency at READY at fast
+   The stretch row freq_at_ready reads 0.225 % at fast against 0.2 % (wake bench, fast, schematic). A copy of the wake deck that measured the frequency over ten periods every few ns showed 2.4152 GHz over the ten periods from just before READY, 2.4105 GHz 4 ns later and 2.4083 GHz 24 ns later. Over the same time the amplitude rose from 1.124 to 1.141 V and the tank's common mode fell from 1.459 to about 1.455 V (scratch deck, fast, schematic). READY rises while the amplitude is at 98.5 % of its settled value, and the frequency follows the amplitude and the common mode with a time constant near 5 ns. No fix has been tried, and the row stays listed.
+
