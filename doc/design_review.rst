@@ -185,7 +185,7 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 28
      - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
      - medium
-     - Threshold bench takes the common mode from a wake of the same corner in the same deck; `make crossing` runs wake and threshold with ten samples at the three crossings; two crossings in CI
+     - Threshold bench takes the common mode from a wake of the same corner in the same deck; `make crossing` runs the wake, threshold, duty, bufstart and release benches at the three crossings, with ten samples where a row has them; two crossings in CI on the wake and threshold rows
      - make crossing, signoff/crossing.toml
      - every crossing row met (make crossing and signoff/crossing.toml, schematic); the common mode at ff, 1.62 V, 85 C is now taken as 1.061 V from the circuit
    * - 29
