@@ -83,3 +83,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
 1.24 Frequency at READY at fast
    The stretch row freq_at_ready reads 0.225 % at fast against 0.2 % (wake bench, fast, schematic). A copy of the wake deck that measured the frequency over ten periods every few ns showed 2.4152 GHz over the ten periods from just before READY, 2.4105 GHz 4 ns later and 2.4083 GHz 24 ns later. Over the same time the amplitude rose from 1.124 to 1.141 V and the tank's common mode fell from 1.459 to about 1.455 V (scratch deck, fast, schematic). READY rises while the amplitude is at 98.5 % of its settled value, and the frequency follows the amplitude and the common mode with a time constant near 5 ns. No fix has been tried, and the row stays listed.
 
+
+1.25 Duty loop limit cycle at 0.25 V per side
+   The release bench, which drives the buffer with 0.25 V on each tank node, gave no figure at ss, -40 C, 1.62 V with the low resistor and capacitor corner. The first CLK edge came at 66.51 ns at every gate_en step (`signoff sim bench/crossing.toml release --samples 0`). A scratch copy of the deck showed the duty loop in a limit cycle of about 7 ns. The averaging node swung from 0 to 1.5 V, CK fell to runts for about 1 ns in every cycle, and the gate's flip-flops missed their edges. The same copy was stable with 0.30 V on each node and at the slow corner. The duty's slope against the input bias grows as the swing falls, so the loop's crossover was highest at the least swing. In the same copy, twice the integrator's capacitance and twice its tail resistors each made the loop stable, and an averager twice as fast made it worse. The tail resistors XRTA and XRTB went from 36 to 72 kohm. The release bench then gave 45.95 % at the bisected phase and 46.06 % over the sweep at that crossing, and buffer start-up at tt went from 37.3 to 64.1 ns (bufstart bench, tt, schematic). The bufloop bench found no crossover between 8 and 55 MHz after the change, so it now starts at 3 MHz and waits 95 ns before the injection.

@@ -194,12 +194,12 @@ C {lab_pin.sym} 980 1560 0 0 {name=l112 sig_type=std_logic lab=vavg}
 C {lab_pin.sym} 1020 1590 0 1 {name=l113 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1020 1560 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {matches XM1} 1160 1550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1720 0 0 {name=RTA W=0.69 L=76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1720 0 0 {name=RTA W=0.69 L=152 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1690 0 0 {name=l115 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1000 1750 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1720 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {36 kohm tail, on from the EN edge, gm near 25 uS} 1160 1710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1880 0 0 {name=RTB W=0.69 L=76 model=res_high_po spiceprefix=X mult=1}
+T {72 kohm tail, gm near 12 uS, keeps the loop stable at 0.25 V per side} 1160 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1880 0 0 {name=RTB W=0.69 L=152 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1850 0 0 {name=l118 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1000 1910 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 1880 0 0 {name=l120 sig_type=std_logic lab=vss}
