@@ -175,13 +175,13 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - The duty loop averages CLK once the clock gate's latch is open and the replica before, so every stage of the output path is inside the loop
      - duty bench, ten samples at every corner
-     - 50.31 to 51.31, 51.18 to 52.25 and 50.15 to 51.07 % at tt, slow and fast, sigma near 0.33 % (duty, schematic); before the change 43.41 to 56.12 % at slow
+     - 50.94 to 52.47, 50.95 to 52.52 and 50.06 to 51.27 % at tt, slow and fast in the last CI run (duty, schematic); 50.15 to 52.46 % over the three crossings; before the change 43.41 to 56.12 % at slow
    * - 27
      - Retiming flip-flops leave a metastable window at slow
      - medium
      - Four retiming flip-flops instead of two; the row is missed after three recorded attempts, because the latch still samples gate_en at the flip and the stages only narrow that phase
      - release bench, bisection of the gate_en delay to 10 fs at slow, project row release_window
-     - 42.13 % at slow with four flip-flops, 19.8 % with two (release, schematic); release sweep 46.75 %; listed as missed in signoff/pending
+     - 38.13 % at slow in the last CI run, with four flip-flops and the duty loop's OTA tails doubled, 42.13 % before that, 19.8 % with two flip-flops (release, schematic); release sweep 46.73 %; 45.95 % at the cold low-resistor crossing; listed as missed in signoff/pending
    * - 28
      - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
      - medium
@@ -199,7 +199,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Third wake in the macro bench, with REFCLK moved during the sleep before it so that a gated REFCLK rise lands 35 ps before READY; the post script fails unless READY comes at most 100 ps after that rise and CLK starts after the third rise that follows it
      - macro bench at tt, slow and fast; tests of the release script
-     - see the README's wake and release table for the figures of the CI run; 86.41 ns at tt at the best phase (scratch copy of the macro deck)
+     - 118.3, 121.7 and 117.5 ns at tt, slow and fast, with READY 33 to 35 ps after the placed rise (macro, schematic, last CI run); 86.41 ns at tt at the best phase (scratch copy of the macro deck)
    * - 31
      - After a short sleep the latch keeps its READY state and vref lags the hold node at release, so READY pulses for 1.3 to 1.4 ns at ff, 1.98 V, 85 C, high resistor corner (two of ten samples, 3 ns sleep)
      - high
