@@ -17,7 +17,7 @@ rantank is a 2.4 GHz LC oscillator hard macro on SKY130 (sky130A, 1.8 V devices)
 
 ## 1 Results
 
-The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails, before the bank was redrawn from unit capacitors), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. No row is judged on an extracted layout or on the model yet, because neither exists.
+The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. No row is judged on an extracted layout or on the model yet, because neither exists.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The table below gives every row of the locked limits and the project's own rows.
 | bank_node_junction (project) | at most 0.1 V over VDD | -0.045 | -0.045 | -0.032 | wake | met on the schematic |
 | wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.8 to 24.2 | 24.3 to 28.4 | 21.2 to 22.4 | wake | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds release_window, missed after recorded attempts (rantank design failures, section 1.7), the stretch row freq_at_ready at fast, the noise bench's operating point, and the drawn core, which passes its own sign-off (signoff/rantank_core.toml) but is not yet simulated in the macro's benches.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds release_window, missed after recorded attempts (rantank design failures, section 1.7), the stretch row freq_at_ready at fast, the noise bench's operating point, and the drawn core, which is not in the project yet.
 
 ### 1.1 Crossings
 
@@ -161,7 +161,7 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and of every measurement script, with their cases |
 | doc/ | design review and failures |
 
-The last CI run on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails) took 30.5 minutes on 8 cores, 1536 s for the benches of signoff/rantank.toml and 278 s for those of signoff/crossing.toml, with a layout job on two more cores beside it for its first half, which is over the 30 minutes that CI aims at. The bufloop bench then lost its three highest injection frequencies, where the loop gain is below 0.45 at every corner, which cuts its runs by about a third. The table below gives what each bench cost in that run, each run on one core while the others ran beside it, taken from the times of its files.
+The last CI run on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails) took 30.5 minutes on 8 cores, 1536 s for the benches of signoff/rantank.toml and 278 s for those of signoff/crossing.toml, with another job on two more cores beside it for its first half, which is over the 30 minutes that CI aims at. The bufloop bench then lost its three highest injection frequencies, where the loop gain is below 0.45 at every corner, which cuts its runs by about a third. The table below gives what each bench cost in that run, each run on one core while the others ran beside it, taken from the times of its files.
 
 | Configuration | Bench | Runs | Time per run (s) | CPU (min) |
 |---|---|---|---|---|
