@@ -12,7 +12,7 @@ source [file join [file dirname [file normalize [info script]]] release.tcl]
 
 namespace eval bufloop {
     variable columns     {time va vb}
-    variable frequencies {3e6 5e6 8e6 13e6}
+    variable frequencies {3e6 5e6 8e6 13e6 21e6 34e6 55e6}
     variable most        8
     variable periods     2
     variable injection   0.01

@@ -85,7 +85,10 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 
 1.25 Duty loop limit cycle at 0.25 V per side
-   The release bench, which drives the buffer with 0.25 V on each tank node, gave no figure at ss, -40 C, 1.62 V with the low resistor and capacitor corner. The first CLK edge came at 66.51 ns at every gate_en step (`signoff sim bench/crossing.toml release --samples 0`). A scratch copy of the deck showed the duty loop in a limit cycle of about 7 ns. The averaging node swung from 0 to 1.5 V, CK fell to runts for about 1 ns in every cycle, and the gate's flip-flops missed their edges. The same copy was stable with 0.30 V on each node and at the slow corner. The duty's slope against the input bias grows as the swing falls, so the loop's crossover was highest at the least swing. In the same copy, twice the integrator's capacitance and twice its tail resistors each made the loop stable, and an averager twice as fast made it worse. The tail resistors XRTA and XRTB went from 36 to 72 kohm. The release bench then gave 45.95 % at the bisected phase and 46.06 % over the sweep at that crossing, and buffer start-up at tt went from 37.3 to 64.1 ns (bufstart bench, tt, schematic). The bufloop bench found no crossover between 8 and 55 MHz after the change, so it now injects at 3, 5, 8 and 13 MHz, where the gain at 13 MHz is 0.55 to 0.74 over the corners (CI run, bufloop, schematic), and waits 95 ns before the injection.
+   The release bench, which drives the buffer with 0.25 V on each tank node, gave no figure at ss, -40 C, 1.62 V with the low resistor and capacitor corner. The first CLK edge came at 66.51 ns at every gate_en step (`signoff sim bench/crossing.toml release --samples 0`). A scratch copy of the deck showed the duty loop in a limit cycle of about 7 ns. The averaging node swung from 0 to 1.5 V, CK fell to runts for about 1 ns in every cycle, and the gate's flip-flops missed their edges. The same copy was stable with 0.30 V on each node and at the slow corner. The duty's slope against the input bias grows as the swing falls, so the loop's crossover was highest at the least swing. In the same copy, twice the integrator's capacitance and twice its tail resistors each made the loop stable, and an averager twice as fast made it worse. The tail resistors XRTA and XRTB went from 36 to 72 kohm. The release bench then gave 45.95 % at the bisected phase and 46.06 % over the sweep at that crossing, and buffer start-up at tt went from 37.3 to 64.1 ns (bufstart bench, tt, schematic). The bufloop bench found no crossover between 8 and 55 MHz after the change, so it now starts at 3 MHz and waits 95 ns before the injection. In the CI run after the change the gain at 13 MHz was 0.55 to 0.74 over the corners, and at 21 to 55 MHz below 0.45 (bufloop, schematic).
 
 1.26 Noise bench without an operating point
    The noise bench gave no phase-noise figure in the CI run after the duty loop's OTA tails were doubled. Its .noise run found no operating point from the nodesets of the damped transient, through gmin and source stepping, and fell back to a transient operating point, which the bench refuses. The same bench with the tails back at 36 kohm failed the same way (`signoff sim signoff/rantank.toml noise --corner tt`, scratch copy of the schematic), and a bias transient of 150 ns in place of 30 ns did not help. In the damped transient the buffer has no LO, its averaging node sits at 1.78 V and the integrator output at 0.84 V, so the loop is railed there. The failure therefore came with the loop's select or the clock gate's four flip-flops. No fix has been tried, and the case is listed.
+
+1.27 Unit-capacitor bank against the crossing's threshold margin
+   The drawn core needs the bank as 7.6 um unit MIMs with m = 1, 2, 4 and 8 and the fixed capacitor as two crossed 13.0 um halves. With that schematic the CI run failed at ff, 1.98 V, 85 C with the high resistor and capacitor corner, where one sample's rising threshold read 0.66025 V against the row's 0.66 V (signoff/crossing.toml, threshold, sample 5, schematic). The change was taken back, so the drawn core is not in the project yet. The cause has not been analysed.

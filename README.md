@@ -161,7 +161,7 @@ The views are kept one folder each, as listed below.
 | tests/ | tests of the calculator and of every measurement script, with their cases |
 | doc/ | design review and failures |
 
-The last CI run on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails) took 30.5 minutes on 8 cores, 1536 s for the benches of signoff/rantank.toml and 278 s for those of signoff/crossing.toml, with another job on two more cores beside it for its first half, which is over the 30 minutes that CI aims at. The bufloop bench then lost its three highest injection frequencies, where the loop gain is below 0.45 at every corner, which cuts its runs by about a third. The table below gives what each bench cost in that run, each run on one core while the others ran beside it, taken from the times of its files.
+The last CI run on a fresh clone (`bash .ci/run`, on the commit that doubled the duty loop's OTA tails) took 30.5 minutes on 8 cores, 1536 s for the benches of signoff/rantank.toml and 278 s for those of signoff/crossing.toml, with another job on two more cores beside it for its first half, which is over the 30 minutes that CI aims at. The table below gives what each bench cost in that run, each run on one core while the others ran beside it, taken from the times of its files.
 
 | Configuration | Bench | Runs | Time per run (s) | CPU (min) |
 |---|---|---|---|---|
