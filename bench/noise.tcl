@@ -14,10 +14,22 @@
 # pseudo-transient one keeps oscillating, so the bias point is first settled
 # in a transient with the tank damped and then handed to .noise as nodesets.
 # A resistor across the tank at equal DC on both sides moves no bias.
+#
+# Without an LO the buffer's duty loop never settles in a transient. Its
+# eight inverters and the integrator make a bang-bang loop that swings CK
+# from rail to rail about every 130 ns at tt, and its only DC solution has
+# every stage at its trip point, too far from any point of that cycle for
+# Newton. The settling transient therefore also has 1 kohm across each
+# stage, which lowers the loop gain until the loop settles near the trip
+# points. The stage resistors and the damping resistor only shape the
+# nodesets. The operating point of .ac and .noise is solved without them.
 
 namespace eval noise {
     variable offset   1e6
     variable damping  20
+    variable stage    1e3
+    variable chain    {xbuf.xin xbuf.out1 xbuf.out2 xbuf.out3 ck
+                       xbuf.repn xbuf.rep1 xbuf.rep2 xbuf.rep}
     variable pi       3.14159265358979
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -139,6 +151,23 @@ proc noise::check_bias {op_tail settled_tail log_text} {
 
 # ---------------------------------------------------------------- decks
 
+# resistors of the settling transient, across the tank and each loop stage
+proc noise::settling_aids {damping stage chain} {
+    foreach value [list $damping $stage] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            fail "an aid resistance must be a positive number, got '$value'"
+        }
+    }
+    if {[llength $chain] < 2} {
+        fail "the loop chain needs two nodes at least, got '$chain'"
+    }
+    set lines [list "Rdamp xdut.tp xdut.tn $damping"]
+    foreach from [lrange $chain 0 end-1] to [lrange $chain 1 end] {
+        lappend lines "Rstage[llength $lines] xdut.$from xdut.$to $stage"
+    }
+    return [join $lines \n]
+}
+
 proc noise::deck {dir name title body} {
     global env
     variable root
@@ -164,6 +193,8 @@ proc noise::main {} {
     global env
     variable offset
     variable damping
+    variable stage
+    variable chain
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
             fail "$name is not set; this bench runs under signoff"
@@ -190,9 +221,9 @@ echo "f0_hz = $&f0_hz"
     set wake [read_figures [simulate $dir wake] {amp_v f0_hz}]
     set f0 [dict get $wake f0_hz]
 
-    # bias point with the tank damped
-    deck $dir bias "noise bench: bias point with the tank damped" "
-Rdamp xdut.tp xdut.tn $damping
+    # bias point with the tank damped and the duty loop's gain lowered
+    deck $dir bias "noise bench: bias point with the tank and duty loop damped" "
+[settling_aids $damping $stage $chain]
 .control
 set filetype=ascii
 tran 100p 30n 29.9n

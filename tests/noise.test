@@ -125,6 +125,26 @@ test bias-transient-fallback {a transient operating point fails even at the righ
         [regexp {transient operating point} $message]
 } -result {1 1}
 
+# ---------------------------------------------------------------- settling aids
+
+test aids-known {one resistor across the tank and one across each stage} -body {
+    noise::settling_aids 20 1e3 {xbuf.xin xbuf.out1 ck}
+} -result "Rdamp xdut.tp xdut.tn 20\nRstage1 xdut.xbuf.xin xdut.xbuf.out1 1e3\nRstage2 xdut.xbuf.out1 xdut.ck 1e3"
+
+test aids-chain {the bench's chain runs through eight stages from the buffer input to the replica} -body {
+    set lines [split [noise::settling_aids $noise::damping $noise::stage $noise::chain] \n]
+    list [llength $lines] [lindex $lines 1] [lindex $lines end]
+} -result {9 {Rstage1 xdut.xbuf.xin xdut.xbuf.out1 1e3} {Rstage8 xdut.xbuf.rep2 xdut.xbuf.rep 1e3}}
+
+test aids-garbled {a resistance that is not a positive number fails} -body {
+    list [catch {noise::settling_aids 20 1k {xbuf.xin xbuf.out1}} message] [regexp {positive number} $message] \
+        [catch {noise::settling_aids 0 1e3 {xbuf.xin xbuf.out1}} message]
+} -result {1 1 1}
+
+test aids-short-chain {a chain of one node fails} -body {
+    list [catch {noise::settling_aids 20 1e3 {xbuf.xin}} message] [regexp {two nodes} $message]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
