@@ -125,6 +125,22 @@ test bias-transient-fallback {a transient operating point fails even at the righ
         [regexp {transient operating point} $message]
 } -result {1 1}
 
+# Logs of the small-signal deck at tt, settled without and with the stage
+# resistors. The tail node of the settling transient was at 0.4472 V in both.
+test bias-fallback-log {the log of a transient operating point is refused} -body {
+    set path [file join $root tests cases noise_small_fallback.txt]
+    set tail [dict get [noise::read_figures $path op_tail_v] op_tail_v]
+    set text [read [set f [open $path]]][close $f]
+    list [catch {noise::check_bias $tail 0.4472 $text} message] [regexp {transient operating point} $message]
+} -result {1 1}
+
+test bias-newton-log {the log of a Newton operating point at the settled tail passes} -body {
+    set path [file join $root tests cases noise_small_newton.txt]
+    set tail [dict get [noise::read_figures $path op_tail_v] op_tail_v]
+    set text [read [set f [open $path]]][close $f]
+    noise::check_bias $tail 0.4472 $text
+} -result {}
+
 # ---------------------------------------------------------------- settling aids
 
 test aids-known {one resistor across the tank and one across each stage} -body {
