@@ -1,23 +1,36 @@
 # ----------------------------------------------------------------------------
 # bufloop.tcl                       Phase margin of the buffer's duty loop
 # ----------------------------------------------------------------------------
-# A series source is placed in a copy of the buffer between the averager
-# output (vavg) and the gate of the OTA input XM2 (vprobe). The averager's
-# 10 kohm drives only that gate, so the impedance ratio there is about 0.05
-# at crossover and the voltage ratio alone gives the loop gain. The loop
-# gain is T = -V(vavg) / V(vprobe) at the injection frequency, taken with the
+# A chain of series sources is placed in a copy of the buffer between the
+# averager output (vavg) and the gate of the OTA input XM2 (vprobe). The
+# averager's 10 kohm drives only that gate, so the impedance ratio there is
+# about 0.05 at crossover and the voltage ratio alone gives the loop gain. The
+# loop gain is T = -V(vavg) / V(vprobe) at each injected tone, taken with the
 # real oscillator running at the corner.
 
 source [file join [file dirname [file normalize [info script]]] release.tcl]
 
 namespace eval bufloop {
     variable columns     {time va vb}
-    variable frequencies {3e6 5e6 8e6 13e6 21e6 34e6 55e6}
-    variable most        8
-    variable periods     2
     variable injection   0.01
     variable settle      95e-9
     variable tolerance   0.02
+    variable most        6
+
+    # Most steps are set by the truncation error, not by this limit. Against
+    # 5 ps the margin moved by less than 0.2 deg at tt and slow, and a run
+    # costs a third less.
+    variable step        10e-12
+
+    # Every tone of a run has a whole number of periods in the run's window,
+    # two or more, and its neighbours are two or more bins away, so that the
+    # Hann-windowed components of the tones do not leak into one another. The
+    # second run, with lower tones, is made only when the crossover lies
+    # below the first run's lowest tone.
+    variable runs {
+        {300e-9 {2 4 9 20}}
+        {450e-9 {2 4 9}}
+    }
 }
 
 proc bufloop::fail {message} {
@@ -26,8 +39,11 @@ proc bufloop::fail {message} {
 
 # ---------------------------------------------------------------- netlist
 
-# the cells with the probe source inserted into rantank_buffer
-proc bufloop::probe_netlist {text} {
+# the cells with one probe source for each tone inserted into rantank_buffer
+proc bufloop::probe_netlist {text count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        fail "'$count' is not a number of tones"
+    }
     set lines [split $text "\n"]
     set start [lsearch -regexp -nocase $lines {^\.subckt\s+rantank_buffer\s}]
     if {$start < 0} {
@@ -38,8 +54,8 @@ proc bufloop::probe_netlist {text} {
         fail "rantank_buffer has no .ends"
     }
     set body [lrange $lines $start $stop]
-    if {[lsearch -regexp -nocase $body {\mvprobe\M}] >= 0} {
-        fail "rantank_buffer already has a node vprobe"
+    if {[lsearch -regexp -nocase $body {\m(vprobe|vtone\d+)\M}] >= 0} {
+        fail "rantank_buffer already has a node vprobe or vtone"
     }
     set found [lsearch -regexp -nocase $body {^xm2\s}]
     if {$found < 0} {
@@ -49,23 +65,37 @@ proc bufloop::probe_netlist {text} {
     if {[string tolower [lindex $words 2]] ne "vavg"} {
         fail "the gate of XM2 is '[lindex $words 2]', not vavg, so the probe point has moved"
     }
+
+    # vprobe, vtone1 ... vavg
+    set sources {}
+    set upper vprobe
+    for {set k 1} {$k <= $count} {incr k} {
+        set lower [expr {$k == $count ? "vavg" : "vtone$k"}]
+        lappend sources "Vtone$k $upper $lower dc 0 sin(0 \{ainj\} \{finj$k\})"
+        set upper $lower
+    }
     set card [join [lreplace $words 2 2 vprobe] " "]
-    set body [lreplace $body $found $found \
-        "Vprobe vprobe vavg dc 0 sin(0 \{ainj\} \{finj\})" $card]
+    set body [lreplace $body $found $found {*}$sources $card]
     return [join [concat [lrange $lines 0 [expr {$start - 1}]] $body [lrange $lines [expr {$stop + 1}] end]] "\n"]
 }
 
 # ---------------------------------------------------------------- deck
 
-proc bufloop::deck {header cells root frequency start stop trace} {
+proc bufloop::deck {header cells root frequencies start stop trace} {
     variable injection
+    variable step
+    set params "ainj=$injection"
+    set k 0
+    foreach freq $frequencies {
+        append params " finj[incr k]=$freq"
+    }
     return [string map [list @HEADER@ $header @CELLS@ $cells @ROOT@ $root \
-        @AINJ@ $injection @FINJ@ $frequency @START@ $start @STOP@ $stop @TRACE@ $trace] {bufloop: duty loop gain by series injection at the OTA input
+        @PARAMS@ $params @STEP@ $step @START@ $start @STOP@ $stop @TRACE@ $trace] {bufloop: duty loop gain by series injection of several tones at the OTA input
 .include "@HEADER@"
 .include "@CELLS@"
 .include "@ROOT@/netlist/rantank.spice"
 .include "@ROOT@/build/rantank_spiral.spice"
-.param ainj=@AINJ@ finj=@FINJ@
+.param @PARAMS@
 
 * supplies
 Vdd     vdd     0       {vdd}
@@ -97,7 +127,7 @@ Ikick   0       xdut.tp pwl(0 0 5n 0 5.01n 0.215u 6n 0.215u 6.01n 0)
 .save v(xdut.xbuf.vavg) v(xdut.xbuf.vprobe)
 
 .control
-tran 5p @STOP@ @START@
+tran @STEP@ @STOP@ @START@
 let va = v(xdut.xbuf.vavg)
 let vb = v(xdut.xbuf.vprobe)
 set wr_singlescale
@@ -107,6 +137,49 @@ wrdata @TRACE@ va vb
 
 .end
 }]
+}
+
+# ---------------------------------------------------------------- tones
+
+# frequencies of the tones of a run, from its window and periods
+proc bufloop::tones {window periods} {
+    variable most
+    if {![string is double -strict $window] || $window <= 0} {
+        fail "'$window' is not a window in seconds"
+    }
+    if {[llength $periods] < 2 || [llength $periods] > $most} {
+        fail "[llength $periods] tones in a run, from 2 to $most"
+    }
+    set previous 0
+    foreach count $periods {
+        if {![string is integer -strict $count] || $count < 2} {
+            fail "'$count' is not a whole number of two or more periods"
+        }
+        if {$count < $previous + 2} {
+            fail "the tones of $previous and $count periods are closer than two bins"
+        }
+        set previous $count
+    }
+    return [lmap count $periods {expr {$count / double($window)}}]
+}
+
+# below: every gain under one, the crossover lies under the lowest tone;
+# above: every gain one or more; found otherwise
+proc bufloop::bracket {points} {
+    if {[llength $points] == 0} {
+        fail "no points"
+    }
+    set points [lsort -real -index 1 [lmap p $points {list $p [dict get $p freq]}]]
+    set gains [lmap p $points {dict get [lindex $p 0] gain}]
+    if {[lindex $gains 0] < 1.0} {
+        return below
+    }
+    foreach gain $gains {
+        if {$gain < 1.0} {
+            return found
+        }
+    }
+    return above
 }
 
 # ---------------------------------------------------------------- arithmetic
@@ -282,21 +355,12 @@ proc bufloop::simulate {deck log} {
 }
 
 proc bufloop::main {argv} {
-    variable frequencies
-    variable most
-    variable periods
+    variable runs
     variable settle
     if {[llength $argv] > 0} {
-        set frequencies $argv
+        set runs [list [list [lindex $argv 0] [lrange $argv 1 end]]]
     }
-    if {[llength $frequencies] > $most} {
-        fail "[llength $frequencies] frequencies, at most $most"
-    }
-    foreach freq $frequencies {
-        if {![string is double -strict $freq] || $freq <= 0} {
-            fail "'$freq' is not a frequency in Hz"
-        }
-    }
+    set plans [lmap run $runs {tones {*}$run}]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} {
             fail "$name is not set, so the bench runs only under signoff"
@@ -306,21 +370,24 @@ proc bufloop::main {argv} {
     set folder $::env(SIGNOFF_DIR)
     set header [file normalize $::env(SIGNOFF_HEADER)]
     set text [read [set f [open $::env(SIGNOFF_NETLIST)]]][close $f]
-    set cells [file join $folder cells_probe.spice]
-    set f [open $cells w]
-    puts $f [probe_netlist $text]
-    close $f
 
-    # from the highest frequency down, until the gain is above one, since
-    # the low frequencies cost the longest runs
+    # one transient for each run, the second only for a crossover below the
+    # first run's tones
     set points {}
     set table [open [file join $folder bufloop_points.txt] w]
-    puts $table "freq_mhz gain phase_deg"
-    foreach freq [lsort -real -decreasing $frequencies] {
-        set stop [expr {$settle + $periods / double($freq)}]
-        set tag [format "loop_%.4gmhz" [expr {$freq * 1e-6}]]
+    puts $table "run freq_mhz gain phase_deg"
+    set number 0
+    foreach run $runs frequencies $plans {
+        incr number
+        lassign $run window periods
+        set tag loop_$number
+        set cells [file join $folder cells_$tag.spice]
+        set f [open $cells w]
+        puts $f [probe_netlist $text [llength $frequencies]]
+        close $f
+        set stop [expr {$settle + $window}]
         set f [open [file join $folder $tag.sp] w]
-        puts $f [deck $header $cells $root $freq [expr {$settle - 0.1e-9}] $stop $tag.txt]
+        puts $f [deck $header $cells $root $frequencies [expr {$settle - 0.1e-9}] $stop $tag.txt]
         close $f
         set here [pwd]
         cd $folder
@@ -329,19 +396,22 @@ proc bufloop::main {argv} {
         if {$status} {
             fail $message
         }
-        set p [point [read_trace [file join $folder $tag.txt]] $freq $periods]
-        lappend points $p
-        puts $table [format "%.4g %.5g %.3f" [expr {$freq * 1e-6}] [dict get $p gain] [dict get $p phase]]
+        set trace [read_trace [file join $folder $tag.txt]]
+        foreach freq $frequencies count $periods {
+            set p [point $trace $freq $count]
+            lappend points $p
+            puts $table [format "%d %.4g %.5g %.3f" $number [expr {$freq * 1e-6}] [dict get $p gain] [dict get $p phase]]
+        }
         flush $table
-        if {[dict get $p gain] >= 1.0} {
+        if {[bracket $points] ne "below"} {
             break
         }
     }
     close $table
 
-    set top [lindex $points 0]
-    if {[llength $points] == 1 && [dict get $top gain] >= 1.0} {
-        fail [format "the loop gain is %.3g at %.4g MHz, the highest frequency run, so the crossover lies above it" \
+    if {[bracket $points] eq "above"} {
+        set top [lindex [lsort -real -index 1 [lmap p $points {list $p [dict get $p freq]}]] end 0]
+        fail [format "the loop gain is %.3g at %.4g MHz, the highest tone, so the crossover lies above it" \
             [dict get $top gain] [expr {[dict get $top freq] * 1e-6}]]
     }
     set result [margin $points]
