@@ -5,7 +5,10 @@ threshold: static READY thresholds of the detector and comparator at 2.44 GHz
 
 * ---------------------------------------------------------------- parameters
 * oscillator for the common mode, bank code 8 with the gate held closed
-.param en_at=5n en_op=0 code=8 gate_open=0 kick=0.215u
+* EN rises at 1 ns with a kick of about 5 mV on the tank, so the amplitude
+* settles 8 ns sooner than from the wake bench's 50 uV at 5 ns. The running
+* state does not depend on the kick.
+.param en_at=1n en_op=0 code=8 gate_open=0 kick=20u
 .include fixture.cir
 
 * LO source, on the common mode that the oscillator's wake gives below, and
@@ -15,19 +18,16 @@ threshold: static READY thresholds of the detector and comparator at 2.44 GHz
 .param f_lo     = 2.44g
 .param r_tank   = 75
 
-* amplitude ladder, 13 levels from 0.40 to 1.00 V
+* amplitude ladder, 10 levels from 0.40 to 0.85 V
 .param a_low    = 0.40
 .param a_step   = 0.05
 .param t_level  = 6n
 .param t_edge   = 0.5n
 
-* offset ramp, held at offset_start, brought to offset_from in t_fast and
-* then taken to offset_to in t_ramp
-.param offset_start = 0
-.param offset_from  = 0
-.param offset_to    = 0
-.param t_fast       = 300n
-.param t_ramp       = 2u
+* offset ramps, each brought from an end of the range to the start of its
+* window in t_fast, and the points per ramp that set its time step
+.param t_fast       = 100n
+.param ramp_points  = 60
 
 * offset range and three ramps across it at rates in V/ns, each over a window
 * from lead below the last ramp's trip point to past above it (mirrored for a
@@ -72,7 +72,7 @@ XSY     0 sense_ready sense_eni 0 0 vdd vdd sync  sky130_fd_sc_hd__dfrtp_1
 * ---------------------------------------------------------------- LO source
 * Each side is fed through half the tank's impedance at resonance, about
 * 150 ohm differential at tt with the 6.0 mA tail.
-Voffset offset  0       pwl(0 {offset_start} {t_fast} {offset_from} {t_fast + t_ramp} {offset_to})
+Voffset offset  0       pwl(0 0 1 0)
 Vamp    amp     0       pwl(0                          {a_low}
 +                           {1 * t_level}              {a_low}
 +                           {1 * t_level + t_edge}     {a_low + 1 * a_step}
@@ -92,13 +92,7 @@ Vamp    amp     0       pwl(0                          {a_low}
 +                           {8 * t_level + t_edge}     {a_low + 8 * a_step}
 +                           {9 * t_level}              {a_low + 8 * a_step}
 +                           {9 * t_level + t_edge}     {a_low + 9 * a_step}
-+                           {10 * t_level}             {a_low + 9 * a_step}
-+                           {10 * t_level + t_edge}    {a_low + 10 * a_step}
-+                           {11 * t_level}             {a_low + 10 * a_step}
-+                           {11 * t_level + t_edge}    {a_low + 11 * a_step}
-+                           {12 * t_level}             {a_low + 11 * a_step}
-+                           {12 * t_level + t_edge}    {a_low + 12 * a_step}
-+                           {13 * t_level}             {a_low + 12 * a_step})
++                           {10 * t_level}             {a_low + 9 * a_step})
 Btp     tps     0       V = {vcm} + 0.5 * v(offset) + {0.5 * lo_on} * v(amp) * sin({6.283185307 * f_lo} * time)
 Btn     tns     0       V = {vcm} - 0.5 * v(offset) - {0.5 * lo_on} * v(amp) * sin({6.283185307 * f_lo} * time)
 Rtp     tps     tp      {r_tank}
@@ -109,8 +103,9 @@ Rtn     tns     tn      {r_tank}
 .csparam half        = {vdd / 2}
 .csparam t_level     = {t_level}
 .csparam t_cycle     = {1 / f_lo}
-.csparam t_ladder    = {13 * t_level}
+.csparam t_ladder    = {10 * t_level}
 .csparam t_fast      = {t_fast}
+.csparam ramp_points = {ramp_points}
 .csparam offset_low  = {offset_low}
 .csparam offset_high = {offset_high}
 .csparam lead_1      = {lead_1}
@@ -129,15 +124,18 @@ set wr_singlescale
 set wr_vecnames
 
 * common mode of the running tank
-* A 10 ps step moves it by 0.07 mV from the wake bench's 5 ps (tt) and saves
-* a third of the time.
-tran 10p 70n
+* The tank's common mode settles with a time constant near 4 ns once the
+* amplitude has settled. Its average over 32 to 42 ns lies 0.5 mV (tt) and
+* 0.1 mV (slow) above the average over 60 to 70 ns of a 70 ns wake from the
+* small kick at 5 ns, which moves v_rise_v by 0.2 mV at most. A 20 ps step
+* costs as much time as 10 ps, because the truncation error sets the step.
+tran 10p 42n
 let vcm_run = (v(xdut.tp) + v(xdut.tn)) / 2
 let vd_run  = v(xdut.tp) - v(xdut.tn)
 let vcm_tank_v = -1
-meas tran vcm_tank_v avg vcm_run from=60n to=70n
-meas tran vd_run_max max vd_run  from=60n to=70n
-meas tran vd_run_min min vd_run  from=60n to=70n
+meas tran vcm_tank_v avg vcm_run from=32n to=42n
+meas tran vd_run_max max vd_run  from=32n to=42n
+meas tran vd_run_min min vd_run  from=32n to=42n
 let amp_wake_v = (vd_run_max - vd_run_min) / 2
 echo "amp_wake_v = $&amp_wake_v"
 if vcm_tank_v < 0
@@ -156,15 +154,17 @@ alterparam en_at = 1
 reset
 
 * ---------------------------------------------------------------- ladder
-* Levels of 6 ns give vdiff within 0.15 mV of levels of 12 ns (tt). The last
-* four LO cycles of each level are averaged, and the peak is taken from the
-* rms of the sine, which does not depend on where the time steps fall.
+* Levels of 6 ns give vdiff within 0.15 mV of levels of 12 ns (tt), and steps
+* of 0.1 V left vdiff 0.5 mV short after 6 ns. The ladder stops at 0.85 V,
+* above the 0.816 V limit of v_rise_v, and a trip point beyond it fails. The
+* last four LO cycles of each level are averaged, and the peak is taken from
+* the rms of the sine, which does not depend on where the time steps fall.
 tran 20p $&t_ladder
 let vdiff = v(vpk) - v(vtap)
 let vd    = v(tp) - v(tn)
 echo "time amp vdiff" > threshold_ladder.txt
 let level = 1
-repeat 13
+repeat 10
     let t_to   = level * t_level
     let t_from = t_to - 4 * t_cycle
     meas tran ladder_vdiff avg vdiff from=$&t_from to=$&t_to
@@ -175,33 +175,46 @@ repeat 13
 end
 
 * ---------------------------------------------------------------- trip points
-* Under ngbehavior=hsa, which signoff sets, ngspice solves every point of a DC
-* sweep as a fresh operating point, so a DC sweep never follows a hysteresis.
-* The offset is ramped in transients instead, with the LO off. Near its trip
-* point the comparator lags a ramp, by 4 to 7 mV of offset at 0.4 mV/ns, under
-* 1 mV at 20 uV/ns and about 0.1 mV at 1 uV/ns, so each ramp narrows the
-* window of the next. The last adds 0.03 mV of hysteresis at tt and 0.2 mV at
-* slow. Every ramp starts at an end of the range, where READY has one state
-* only, and keeps its window alone, so a trip point outside the window leaves
-* no transition. The sweep files keep the last ramps for threshold.tcl.
+* Under ngbehavior=hsa, which signoff sets, a DC sweep did not follow the
+* latch's two branches reliably (rantank design failures, section 1.12), so
+* the offset is ramped in transients with the LO off. Near its trip point the
+* comparator lags a ramp, by 4 to 7 mV of offset at 0.4 mV/ns, under 1 mV at
+* 20 uV/ns and about 0.1 mV at 1 uV/ns, so each ramp narrows the window of
+* the next. The last adds 0.03 mV of hysteresis at tt and 0.2 mV at slow.
+* Every ramp starts at an end of the range, where READY has one state only,
+* and keeps its window alone, so a trip point outside the window leaves no
+* transition. The longest step is a ramp's length over ramp_points, and the
+* step shrinks by itself where READY moves. The sweep files keep the last ramps for
+* threshold.tcl.
+* The sources are changed with alter and not through a reset. Values pass
+* from run to run in shell variables, because a vector lives only in the plot
+* of the run that made it.
+alter @vamp[pwl] = [ 0 0 1 0 ]
 set rise_near = $&offset_high
 set fall_near = $&offset_low
-alterparam lo_on = 0
+set t_quick   = $&t_fast
 foreach stage 1 2 3
-    let duration    = ramp_$stage
     let t_stop      = t_fast + ramp_$stage
-    let offset_from = $rise_near - lead_$stage
-    let offset_to   = $rise_near + past_$stage
-    alterparam offset_start = $&offset_low
-    alterparam offset_from  = $&offset_from
-    alterparam offset_to    = $&offset_to
-    alterparam t_ramp       = $&duration
-    reset
-    tran 10n $&t_stop $&t_fast
+    let t_max       = ramp_$stage / ramp_points
+    let rise_from   = $rise_near - lead_$stage
+    let rise_to     = $rise_near + past_$stage
+    let fall_from   = $fall_near + lead_$stage
+    let fall_to     = $fall_near - past_$stage
+    set t_stop      = $&t_stop
+    set t_max       = $&t_max
+    set offset_low  = $&offset_low
+    set offset_high = $&offset_high
+    set rise_from   = $&rise_from
+    set rise_to     = $&rise_to
+    set fall_from   = $&fall_from
+    set fall_to     = $&fall_to
+
+    alter @voffset[pwl] = [ 0 $offset_low $t_quick $rise_from $t_stop $rise_to ]
+    tran $t_max $t_stop $t_quick
     let rise_offset = -1
     meas tran rise_offset find v(offset) when v(sense_ready)=$&half rise=1
     if rise_offset < 0
-        echo "Error: READY does not rise between $&offset_from and $&offset_to V of offset"
+        echo "Error: READY does not rise between $rise_from and $rise_to V of offset"
         quit 1
     end
     set rise_near = $&rise_offset
@@ -211,18 +224,12 @@ foreach stage 1 2 3
     let vdd    = v(vdd)
     wrdata threshold_sweep_up.txt offset vdiff ready vdd
 
-    let t_stop      = t_fast + ramp_$stage
-    let offset_from = $fall_near + lead_$stage
-    let offset_to   = $fall_near - past_$stage
-    alterparam offset_start = $&offset_high
-    alterparam offset_from  = $&offset_from
-    alterparam offset_to    = $&offset_to
-    reset
-    tran 10n $&t_stop $&t_fast
+    alter @voffset[pwl] = [ 0 $offset_high $t_quick $fall_from $t_stop $fall_to ]
+    tran $t_max $t_stop $t_quick
     let fall_offset = -1
     meas tran fall_offset find v(offset) when v(sense_ready)=$&half fall=1
     if fall_offset < 0
-        echo "Error: READY does not fall between $&offset_from and $&offset_to V of offset"
+        echo "Error: READY does not fall between $fall_from and $fall_to V of offset"
         quit 1
     end
     set fall_near = $&fall_offset
