@@ -264,6 +264,12 @@ C {lab_pin.sym} 1880 1120 0 0 {name=l155 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1920 1150 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1120 0 1 {name=l157 sig_type=std_logic lab=vss}
 T {turns the trip-point copy off after the precharge} 2060 1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1280 0 0 {name=MSC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 1250 0 1 {name=l158 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 1880 1280 0 0 {name=l159 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1920 1310 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1280 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {timer cleared in power-down, so a short sleep still gets the whole precharge} 2060 1270 0 0 0.25 0.25 {}
 T {loop input select} 2700 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 160 0 0 {name=RAC W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 130 0 0 {name=ls1 sig_type=std_logic lab=aclk}
