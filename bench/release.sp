@@ -79,7 +79,7 @@ let base      = 0
 repeat 21
     alterparam step = $&k
     reset
-    tran 5p 69n 58n
+    tran 5p 69n 58n 10p
 
     let gate_en = v(gate_en)
     let clk     = v(clk)
@@ -123,7 +123,7 @@ end
 if flip < 0
     alterparam step = 21
     reset
-    tran 5p 69n 58n
+    tran 5p 69n 58n 10p
 
     let half = mean(v(vdd)) / 2
     let clk_first = -1
@@ -154,7 +154,7 @@ while hi - lo > 10
     let mid = floor((lo + hi) / 2)
     alterparam shift = $&mid
     reset
-    tran 5p 69n 58n
+    tran 5p 69n 58n 10p
 
     let gate_en = v(gate_en)
     let clk     = v(clk)

@@ -17,7 +17,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code = $code
     reset
 
-    tran 5p 36n
+    tran 5p 36n 0 10p
     let vd = v(xdut.tp) - v(xdut.tn)
     meas tran t_first when vd=0 rise=1  td=28n
     meas tran t_last  when vd=0 rise=13 td=28n

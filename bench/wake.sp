@@ -70,7 +70,7 @@ Rclg    clgs    clg     1k
 .save v(xdut.xcore.b2p) v(xdut.xcore.b2n)
 
 .control
-tran 5p 80n
+tran 5p 80n 0 10p
 let vd = v(xdut.tp) - v(xdut.tn)
 
 * wake timing
