@@ -15,9 +15,11 @@ Iref0   mir     0       100u
 XPM0    mir     mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
 XPM1    iref    mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06 as=5.8 pd=24.32 ps=30.4
 
-* EN: wake, sleep 60 ns, wake again, sleep 60 ns, placed wake
-Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 150n {vdd} 150.1n 0 210n 0 210.1n {vdd}
-+                           345n {vdd} 345.1n 0 405n 0 405.1n {vdd})
+* EN: wake, sleep 8 ns, wake again, sleep 8 ns, placed wake
+* A sleep this short leaves the tank, the bias and the buffer's timers far
+* from their power-down levels, so each later wake starts from that state.
+Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 150n {vdd} 150.1n 0 158n 0 158.1n {vdd}
++                           293n {vdd} 293.1n 0 301n 0 301.1n {vdd})
 Ren     enin    en      100
 
 * REFCLK at 32 MHz, phase unrelated to EN until the placed wake
@@ -42,20 +44,21 @@ Cclk    clk     0       50f
 
 .control
 * ---------------------------------------------------------------- two wakes
-* The run halts in the sleep after the second wake. Up to 345 ns it is the
-* same transient as a 345 ns run.
-stop when time = 375n
-tran 5p 540n
+* The run halts in the sleep after the second wake. Up to 293 ns it is the
+* same transient as a 293 ns run. The time step is held to 10 ps, finer than
+* the oscillator's own steps, which keeps the CLK edges to a fraction of a ps.
+stop when time = 296n
+tran 5p 436n 0 10p
 
 * ---------------------------------------------------------------- REFCLK phase
 * d_cosim cannot start Icarus twice in one session, so the third wake is placed
-* in the same transient. It repeats the second wake 195 ns later after the
-* same 60 ns sleep, so its READY is predicted from the second wake's. REFCLK is
+* in the same transient. It repeats the second wake 143 ns later after the
+* same 8 ns sleep, so its READY is predicted from the second wake's. REFCLK is
 * moved while the sequencer is held in reset, so that a rising edge of the
 * gated REFCLK at the sequencer lands 35 ps before that READY crossing. The
 * post script checks where READY landed and fails a wrong placement.
 let half     = v(vdd)[0] / 2
-let shift    = 195n
+let shift    = 143n
 let margin   = 35p
 let source   = @vrc[pulse]
 let low      = source[0]
