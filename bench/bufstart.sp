@@ -9,7 +9,7 @@ bufstart: EN to the settled input bias of the LO buffer
 .save v(en) v(xdut.xbuf.vctl)
 
 .control
-tran 5p 120n
+tran 5p 120n 0 10p
 
 * integrator output, the DC of xin with a small LO ripple that settle.tcl averages out
 let en   = v(en)

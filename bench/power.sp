@@ -39,7 +39,7 @@ Cclk    clk     0       50f
 .save v(clk) i(vdd) i(viref)
 
 .control
-tran 5p 180n
+tran 5p 180n 0 10p
 
 * CLK must run through the window, or the figure means nothing
 meas tran t_first when v(clk)=0.9 rise=1  td=140n
