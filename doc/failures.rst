@@ -92,3 +92,21 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.27 Unit-capacitor bank against the crossing's threshold margin
    The drawn core needs the bank as 7.6 um unit MIMs with m = 1, 2, 4 and 8 and the fixed capacitor as two crossed 13.0 um halves. With that schematic the CI run failed at ff, 1.98 V, 85 C with the high resistor and capacitor corner, where one sample's rising threshold read 0.66025 V against the row's 0.66 V (signoff/crossing.toml, threshold, sample 5, schematic). The change was taken back, so the drawn core is not in the project yet. The cause has not been analysed.
+
+1.28 Duty loop without an LO in the noise bench's settling transient
+   Section 1.26 put the noise bench's missing operating point down to the loop's select or the clock gate's four flip-flops. Each commit was then run on its own with its own noise bench at tt: the bench gave -120.82 dBc/Hz at the commit before the off bank bits were tied to their tank nodes and fell back to a transient operating point from that commit on, and even there Newton and gmin stepping had failed from the nodesets and only source stepping had converged. The cause is the buffer's duty loop. Without an LO its eight inverters and the integrator form a bang-bang loop, which swings CK from rail to rail about every 130 ns in the damped transient, while the loop's only DC solution has every stage at its trip point (CK at 0.80 V). Holding every clock-gate node at its settled level did not help, and holding any one node of the loop let Newton converge. The settling transient now also has 1 kohm across each of the eight stages, so the loop settles near its trip points. The deck that runs op, .ac and .noise has none of these resistors, and its operating points converge by Newton alone. The estimate is -120.81, -123.03 and -119.82 dBc/Hz at tt, slow and fast, about 50 s a run (noise bench, schematic, `signoff sim signoff/rantank.toml noise --corner tt`). With the stage resistors at 1e15 ohm the bench still refuses the transient operating point it then gets.
+
+1.29 Buffer loop bench over the run-time limit
+   The bufloop bench ran one transient for each injection frequency, each with its own 95 ns wait, from 55 MHz down to the first gain above one. It took 731, 493 and 520 s at tt, slow and fast, 28.9 CPU-minutes for three runs, against 6 minutes a run. It now injects four tones of 10 mV at once (6.67, 13.33, 30 and 66.67 MHz), each on a whole number of periods of one 300 ns window, with the same Hann-windowed components and a 10 ps step, and adds a second run at 4.44, 8.89 and 20 MHz only when every gain is below one. The margin moved from 87.60 to 87.38 deg at tt, from 84.80 to 85.03 deg at slow and from 88.13 to 87.74 deg at fast, and the three runs take 7.9 CPU-minutes (bufloop, schematic). A scratch copy of the buffer with the averager capacitor 100 times larger read 25.41 deg at tt and 1.90 deg at slow, so the bench fails on a loop without margin. A copy with the integrator capacitor at a sixteenth still read 82.01 deg at 27.5 MHz, because the averager's pole lies far above that crossover.
+
+1.30 Threshold bench cost
+   The threshold bench took 44 to 62 s a run, most of it in the 70 ns wake that gives the tank's common mode. A DC sweep of the offset from 0.40 to 0.60 V in 0.25 mV steps and back showed no hysteresis (READY rose at 0.5151 V going up and fell between 0.525 and 0.500 V coming down, where the ramps put the falling trip at 0.4494 V; scratch copy of the deck, tt, schematic), which confirms section 1.12, so the ramps stay. An operating point with EN high, to skip the bias settling, failed gmin and source stepping and its transient operating point ran for more than 15 minutes before it was stopped. After the amplitude settles the common mode still settles with a time constant near 4 ns, so the wake cannot be much shorter. EN now rises at 1 ns with a 20 uA kick and the common mode is taken from 32 to 42 ns, 0.5 mV above the old figure at tt and 0.1 mV at slow, and v_rise_v moves by 0.335 mV per mV of common mode. The ladder stops at 0.85 V, above the 0.816 V row, and the ramps are moved by alter with one reset a run. A ladder in 0.1 V steps left the detector output 0.46 mV short of its settled value and one starting at 0.45 V read it 0.2 mV high, so neither was taken. A run takes about 27 s, and no figure of the nominal runs at tt and slow, the ten samples at tt or the two crossings moved by more than 0.12 mV on the rising threshold or 0.33 mV on the hysteresis (threshold bench, schematic).
+
+1.31 Short sleep without the duty loop's precharge
+   The buffer's precharge timer node ed charged from EN through 200 kohm and fell back through the same resistor, so it took about 60 ns to fall, while the integrator was cleared within a few ns. After an 8 ns sleep the precharge never ran and the integrator started from 0 V (finding 39). The timer is now cleared by a 0.42 um NMOS on enb, as the integrator is. The macro bench sleeps 8 ns between its wakes. On a scratch copy of the slow run without the new NMOS the wake after the short sleep released CLK at 11.8, 16.6, 19.5 and 21.6 % and release_duty read 11.82 %, against 46.75 % with it (macro bench, slow, schematic).
+
+1.32 Macro bench time with the co-simulated sequencer
+   The macro bench took 413 to 566 s a run after its sleeps were shortened, over 6 minutes. The analog part alone steps about every 10 ps, but with the sequencer's bridges and d_cosim in the circuit ngspice took 8519 points in the first 40 ns against 4047 without them, and each point cost more. The step count did not change with a maximum step of 10 or 40 ps, with trtol at 20, with the bridges' thresholds apart, with longer bridge and d_cosim delays, with REFCLK held still, with the Verilog timescale in ns, or with d_cosim replaced by a plain digital buffer, so the bridges' event handling sets it (scratch decks of the first 40 ns of the macro bench, tt, schematic). The placed wake therefore moved into a deck of its own.
+
+1.33 Retiming at slow with CK's duty off its nominal
+   The release bench was run at slow outside CI on scratch copies of its deck in which a fixed source set the buffer's input bias in place of the duty loop's integrator (finding 41). With CK at 45.06 % the gate opened at every one of the 21 steps of the sweep and at the bisected phase, with no runt (first CLK edge 2.54 to 2.90 ns after the gate_en edge; CLK itself ran at 39.6 %, since the loop was open). With CK at 55.16 % the first retiming flip-flop never took gate_en: its master node rose to 0.89 to 0.94 V in each CK-low phase of 184 ps and fell back, and no CLK edge came in the 9 ns after gate_en at the first step. The first flip-flop took gate_en with CK near 53.3 % one cycle late, and near 51.6 % on time (input bias 0.780 to 0.795 V, CK duty from short runs of the same copy, slow, schematic). The loop holds CK near 49.6 % at slow (release bench, nominal) and 51.2 to 51.4 % in the samples that were looked at, so the masters have 2 to 4 % of CK duty in hand there. The case is listed as release_ck_duty_high, because faster masters or retiming on a divided clock (finding 38) are needed to mend it.
