@@ -1,14 +1,18 @@
 # ----------------------------------------------------------------------------
 # release.tcl                          Wake and release figures from a trace
 # ----------------------------------------------------------------------------
-# Reads a wrdata file whose columns are time en ready clk vdd idd refclk, with
-# idd the current drawn from the supply (positive) and refclk the gated REFCLK
-# at the sequencer. Every EN rise starts a wake that lasts until the next EN
-# fall. The last wake is the placed wake, in which READY follows a REFCLK rise
-# closely. The others give the worst-of figures.
+# Reads a wrdata file with columns time, en, ready, clk, vdd and timeout, and
+# also idd (the current drawn from the supply, positive) for the macro bench
+# or refclk (the gated REFCLK at the sequencer) for the placed bench. Every EN
+# rise starts a wake that lasts until the next EN fall. The macro bench's
+# wakes all give worst-of figures. With --placed, the last wake is the one in
+# which READY follows a REFCLK rise closely, and the earlier wakes are only
+# its history.
 
 namespace eval release {
-    variable columns {time en ready clk vdd idd refclk}
+    variable columns [dict create \
+        macro  {time en ready clk vdd idd timeout} \
+        placed {time en ready clk vdd refclk timeout}]
     variable cycles  8
 
     # The bench aims READY 35 ps after the REFCLK rise. 100 ps leaves room for
@@ -22,11 +26,8 @@ proc release::fail {message} {
 
 # ---------------------------------------------------------------- reading
 
-# columns default to the macro bench's
-proc release::read_trace {path {columns ""}} {
-    if {$columns eq ""} {
-        set columns $::release::columns
-    }
+proc release::read_trace {path mode} {
+    set columns [dict get $::release::columns $mode]
     if {![file readable $path]} {
         fail "cannot read trace '$path'"
     }
@@ -167,12 +168,17 @@ proc release::energy {trace start stop} {
 
 # ---------------------------------------------------------------- wakes
 
-proc release::wake {trace enable stop number} {
-    variable cycles
+proc release::ready_rise {trace enable stop number} {
     set ready [first_after [crossings $trace ready rise] $enable $stop]
     if {$ready eq ""} {
         fail "wake $number: no READY rise between EN rise and EN fall"
     }
+    return $ready
+}
+
+proc release::wake {trace enable stop number} {
+    variable cycles
+    set ready [ready_rise $trace $enable $stop $number]
     set rises [between [crossings $trace clk rise] $enable $stop]
     set falls [between [crossings $trace clk fall] $enable $stop]
     if {[llength $rises] == 0} {
@@ -192,8 +198,7 @@ proc release::wake {trace enable stop number} {
         t_ready_ns       [expr {($ready - $enable) * 1e9}] \
         release_lag_ns   [expr {($first - $ready) * 1e9}] \
         release_duty_pct [worst_duty $duties] \
-        t_clk_ns         [expr {($first - $enable) * 1e9}] \
-        e_wake_pj        [expr {[energy $trace $enable $first] * 1e12}]]
+        t_clk_ns         [expr {($first - $enable) * 1e9}]]
 }
 
 # the duty farthest from 50 %, with its sign
@@ -251,31 +256,53 @@ proc release::placed {trace enable stop number} {
         ready_after_refclk_ps   [expr {$gap * 1e12}]]
 }
 
-proc release::figures {trace} {
-    set enables [crossings $trace en rise]
-    set disables [crossings $trace en fall]
-    if {[llength $enables] < 2} {
-        fail "[llength $enables] EN rises in the trace, at least one wake and the placed wake needed"
+# TIMEOUT must stay low through every wake
+proc release::timeout_low {trace} {
+    set times [dict get $trace time]
+    set supply [dict get $trace vdd]
+    set i 0
+    foreach value [dict get $trace timeout] {
+        if {$value > [lindex $supply $i] / 2.0} {
+            fail [format "TIMEOUT high at %.4f ns" [expr {[lindex $times $i] * 1e9}]]
+        }
+        incr i
     }
-    set end [lindex [dict get $trace time] end]
+}
 
-    set wakes {}
-    set number 0
-    foreach enable $enables {
-        incr number
+# EN rise and the next EN fall (or the end of the trace) of every wake
+proc release::wakes {trace} {
+    set disables [crossings $trace en fall]
+    set end [lindex [dict get $trace time] end]
+    set result {}
+    foreach enable [crossings $trace en rise] {
         set stop [first_after $disables $enable Inf]
         if {$stop eq ""} {
             set stop $end
         }
-        if {$number == [llength $enables]} {
-            set result [placed $trace $enable $stop $number]
-        } else {
-            lappend wakes [wake $trace $enable $stop $number]
-        }
+        lappend result [list $enable $stop]
+    }
+    return $result
+}
+
+# worst of every wake, which must include one after a sleep
+proc release::figures {trace} {
+    timeout_low $trace
+    set spans [wakes $trace]
+    if {[llength $spans] < 2} {
+        fail "[llength $spans] EN rises in the trace, a wake and a wake after a sleep needed"
     }
 
-    # worst over the wakes before the placed one
-    dict set result wakes [llength $wakes]
+    set wakes {}
+    set number 0
+    foreach span $spans {
+        lassign $span enable stop
+        set wake_figures [wake $trace $enable $stop [incr number]]
+        set first [dict get $wake_figures first]
+        dict set wake_figures e_wake_pj [expr {[energy $trace $enable $first] * 1e12}]
+        lappend wakes $wake_figures
+    }
+
+    set result [dict create wakes [llength $wakes]]
     foreach {name pick} {t_ready_ns max release_lag_ns min t_clk_ns max e_wake_pj max} {
         set values {}
         foreach w $wakes {
@@ -291,16 +318,43 @@ proc release::figures {trace} {
     return $result
 }
 
+# the last wake placed on REFCLK, after at least one wake of history
+proc release::placed_figures {trace} {
+    timeout_low $trace
+    set spans [wakes $trace]
+    if {[llength $spans] < 2} {
+        fail "[llength $spans] EN rises in the trace, a wake of history and the placed wake needed"
+    }
+    set number 0
+    foreach span [lrange $spans 0 end-1] {
+        lassign $span enable stop
+        ready_rise $trace $enable $stop [incr number]
+    }
+    lassign [lindex $spans end] enable stop
+    return [placed $trace $enable $stop [incr number]]
+}
+
 # ---------------------------------------------------------------- command
 
 proc release::main {argv} {
-    if {[llength $argv] != 1} {
-        fail "usage: tclsh release.tcl TRACE"
+    set mode macro
+    if {[lindex $argv 0] eq "--placed"} {
+        set mode placed
+        set argv [lrange $argv 1 end]
     }
-    set result [figures [read_trace [lindex $argv 0]]]
-    puts "wakes = [dict get $result wakes]"
-    foreach name {t_ready_ns release_lag_ns release_duty_pct t_clk_ns e_wake_pj
-            t_clk_worst_ns t_ready_placed_ns t_refclk_placed_ns ready_after_refclk_ps} {
+    if {[llength $argv] != 1 || [string match -* [lindex $argv 0]]} {
+        fail "usage: tclsh release.tcl ?--placed? TRACE"
+    }
+    set trace [read_trace [lindex $argv 0] $mode]
+    if {$mode eq "placed"} {
+        set result [placed_figures $trace]
+        set names {t_clk_worst_ns t_ready_placed_ns t_refclk_placed_ns ready_after_refclk_ps}
+    } else {
+        set result [figures $trace]
+        puts "wakes = [dict get $result wakes]"
+        set names {t_ready_ns release_lag_ns release_duty_pct t_clk_ns e_wake_pj}
+    }
+    foreach name $names {
         puts "$name = [format %.4f [dict get $result $name]]"
     }
 }
