@@ -23,8 +23,13 @@ XPM1    iref    mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06
 Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 129n {vdd} 129.1n 0 137n 0 137.1n {vdd})
 Ren     enin    en      100
 
-* REFCLK at 32 MHz, phase unrelated to EN
-Vrc     rcin    0       pulse(0 {vdd} 7n 0.5n 0.5n 15.125n 31.25n)
+* REFCLK at 32 MHz
+* The sequencer takes READY on a REFCLK rise, so READY just after a rise
+* delays the first CLK edge by one period, past the end of a 124 ns wake at
+* slow. REFCLK rises at 16 ns and every 31.25 ns after, which puts both wakes'
+* READY 10 to 16 ns from a rise at tt, slow and fast, and the first CLK edge
+* near 108 ns (wake 1) and 101 ns (wake 2) after EN.
+Vrc     rcin    0       pulse(0 {vdd} 16n 0.5n 0.5n 15.125n 31.25n)
 Rrc     rcin    refclk  50
 
 * bank code 7, TCOUNT 4
