@@ -18,18 +18,17 @@ XPM1    iref    mir     vref vref  sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=4.06
 * EN: wake, sleep 8 ns, wake again
 * A sleep this short leaves the tank, the bias and the buffer's timers far
 * from their power-down levels, so the second wake starts from that state.
-* Each wake lasts 124 ns, which holds the first CLK edge (102 to 113 ns after
-* EN) and eight whole CLK cycles at every corner.
-Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 129n {vdd} 129.1n 0 137n 0 137.1n {vdd})
+Ven     enin    0       pwl(0 0 5n 0 5.1n {vdd} 111n {vdd} 111.1n 0 119n 0 119.1n {vdd})
 Ren     enin    en      100
 
 * REFCLK at 32 MHz
-* The sequencer takes READY on a REFCLK rise, so READY just after a rise
-* delays the first CLK edge by one period, past the end of a 124 ns wake at
-* slow. REFCLK rises at 16 ns and every 31.25 ns after, which puts both wakes'
-* READY 10 to 16 ns from a rise at tt, slow and fast, and the first CLK edge
-* near 108 ns (wake 1) and 101 ns (wake 2) after EN.
-Vrc     rcin    0       pulse(0 {vdd} 16n 0.5n 0.5n 15.125n 31.25n)
+* The sequencer takes READY on a REFCLK rise and CLK follows about 66 ns after
+* that rise. READY comes 7 to 12 ns before a rise in wake 1 and 19 to 23 ns in
+* wake 2 at tt, slow and fast, so the first CLK edge lands near 99 ns and
+* 110 ns after EN, and each wake holds eight CLK cycles after it with 3 ns
+* to spare. READY later by a whole margin would move the first CLK edge a
+* period later, past the end of the wake, and the post script would fail.
+Vrc     rcin    0       pulse(0 {vdd} 7n 0.5n 0.5n 15.125n 31.25n)
 Rrc     rcin    refclk  50
 
 * bank code 7, TCOUNT 4
@@ -48,10 +47,13 @@ Cclk    clk     0       50f
 
 .save v(en) v(ready) v(clk) v(vdd) i(vdd) v(timeout)
 
+* KLU took 14 % less time than the default solver, with the same figures
+.option klu
+
 .control
 * The time step is held to 10 ps, finer than the oscillator's own steps,
 * which keeps the CLK edges to a fraction of a ps.
-tran 5p 261.1n 0 10p
+tran 5p 236n 0 10p
 
 * ---------------------------------------------------------------- trace
 let en      = v(en)

@@ -45,6 +45,9 @@ Cclk    clk     0       50f
 
 .save v(en) v(ready) v(clk) v(vdd) v(timeout) v(xdut.refg)
 
+* KLU took 14 % less time than the default solver on the macro bench
+.option klu
+
 .control
 * ---------------------------------------------------------------- wakes P and R
 * The run halts in the sleep after R. Up to 93 ns it is the same transient as
