@@ -28,7 +28,7 @@ wake: build
 	signoff sim signoff/rantank.toml wake --corner tt
 
 macro: build
-	signoff sim signoff/rantank.toml macro --corner tt
+	signoff sim signoff/rantank.toml macro placed --corner tt
 
 # every block's shortest bench at the three corner crossings, outside CI;
 # signoff/crossing.toml holds the wake and threshold rows of two of them in CI.

@@ -106,7 +106,9 @@ Each failure met while designing is kept below with its cause and fix, in the or
    The buffer's precharge timer node ed charged from EN through 200 kohm and fell back through the same resistor, so it took about 60 ns to fall, while the integrator was cleared within a few ns. After an 8 ns sleep the precharge never ran and the integrator started from 0 V (finding 39). The timer is now cleared by a 0.42 um NMOS on enb, as the integrator is. The macro bench sleeps 8 ns between its wakes. On a scratch copy of the slow run without the new NMOS the wake after the short sleep released CLK at 11.8, 16.6, 19.5 and 21.6 % and release_duty read 11.82 %, against 46.75 % with it (macro bench, slow, schematic).
 
 1.32 Macro bench time with the co-simulated sequencer
-   The macro bench took 413 to 566 s a run after its sleeps were shortened, over 6 minutes. The analog part alone steps about every 10 ps, but with the sequencer's bridges and d_cosim in the circuit ngspice took 8519 points in the first 40 ns against 4047 without them, and each point cost more. The step count did not change with a maximum step of 10 or 40 ps, with trtol at 20, with the bridges' thresholds apart, with longer bridge and d_cosim delays, with REFCLK held still, with the Verilog timescale in ns, or with d_cosim replaced by a plain digital buffer, so the bridges' event handling sets it (scratch decks of the first 40 ns of the macro bench, tt, schematic). The placed wake therefore moved into a deck of its own.
+   The macro bench took 413 to 566 s a run after its sleeps were shortened, over 6 minutes. The analog part alone steps about every 10 ps, but with the sequencer's bridges and d_cosim in the circuit ngspice took 8519 points in the first 40 ns against 4047 without them, and each point cost more. The step count did not change with a maximum step of 10 or 40 ps, with trtol at 20, with the bridges' thresholds apart, with longer bridge and d_cosim delays, with REFCLK held still, with the Verilog timescale in ns, or with d_cosim replaced by a plain digital buffer, so the bridges' event handling sets it (scratch decks of the first 40 ns of the macro bench, tt, schematic). The bench is now two. The macro bench wakes from power-down for 106 ns, sleeps 8 ns and wakes again for 117 ns, and takes 227 to 314 s a run at tt, slow and fast. The placed bench wakes twice for 40 ns, each followed by an 8 ns sleep, and then places a 128 ns wake on the REFCLK phase, in 194 to 281 s. Both solve with KLU, which took 249 s against 291 s for the macro bench at tt, with release_duty 51.217 against 51.214 % and every other figure equal. The locked figures moved by 0.003 at most, and the placed figures by 0.01 ns, so a 40 ns wake before the 8 ns sleep leaves the same READY as the 135 ns one before it (macro and placed benches, tt and slow, schematic).
+
+   In the first split, with two wakes of 124 ns, the second wake's READY came 1.3 ns before a REFCLK rise at slow, and a READY just after that rise would have left fewer than eight CLK cycles in the wake, which the post script fails. With the wakes at 106 and 117 ns and REFCLK starting at 7 ns, READY comes 7 to 12 ns before a rise in the first wake and 19 to 23 ns before one in the second at tt, slow and fast, with 3.5 ns to spare in each. A change that moves READY by more than a few ns will fail the macro bench's post script before it can hide a missed row.
 
 1.33 Retiming at slow with CK's duty off its nominal
    The release bench was run at slow outside CI on scratch copies of its deck in which a fixed source set the buffer's input bias in place of the duty loop's integrator (finding 41). With CK at 45.06 % the gate opened at every one of the 21 steps of the sweep and at the bisected phase, with no runt (first CLK edge 2.54 to 2.90 ns after the gate_en edge; CLK itself ran at 39.6 %, since the loop was open). With CK at 55.16 % the first retiming flip-flop never took gate_en: its master node rose to 0.89 to 0.94 V in each CK-low phase of 184 ps and fell back, and no CLK edge came in the 9 ns after gate_en at the first step. The first flip-flop took gate_en with CK near 53.3 % one cycle late, and near 51.6 % on time (input bias 0.780 to 0.795 V, CK duty from short runs of the same copy, slow, schematic). The loop holds CK near 49.6 % at slow (release bench, nominal) and 51.2 to 51.4 % in the samples that were looked at, so the masters have 2 to 4 % of CK duty in hand there. The case is listed as release_ck_duty_high, because faster masters or retiming on a divided clock (finding 38) are needed to mend it.
