@@ -9,7 +9,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=tp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=enb}
 C {opin.sym} -400 160 0 0 {name=p5 lab=ck}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=clk}
+C {opin.sym} -400 120 0 0 {name=p4 lab=clk}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=gate}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
@@ -71,78 +71,152 @@ C {lab_pin.sym} 120 1690 0 1 {name=l34 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 80 1720 0 0 {name=l35 sig_type=std_logic lab=out3}
 C {lab_pin.sym} 120 1750 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1720 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {30 fF of clock gate and the replica NAND} 260 1710 0 0 0.25 0.25 {}
+T {drives the flip-flops, the latch and XMK1N} 260 1710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1880 0 0 {name=MP4 L=0.15 W=14 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120 1910 0 1 {name=l38 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 80 1880 0 0 {name=l39 sig_type=std_logic lab=out3}
 C {lab_pin.sym} 120 1850 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 1880 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {hvt: VDD across it in power-down} 260 1870 0 0 0.25 0.25 {}
-T {output stage replica} 0 2060 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MRNA L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2130 0 1 {name=l42 sig_type=std_logic lab=repn}
+T {clock path, free-running while enabled} 0 2060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2160 0 0 {name=MK1N L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2130 0 1 {name=l42 sig_type=std_logic lab=ckd1}
 C {lab_pin.sym} 80 2160 0 0 {name=l43 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 120 2190 0 1 {name=l44 sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 120 2190 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2160 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {copy of the clock gate NAND, ck next to the output} 260 2150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2320 0 0 {name=MRNB L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2290 0 1 {name=l46 sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 80 2320 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 2350 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 2320 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {gate input held high, as when CLK runs} 260 2310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2480 0 0 {name=MRPA L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 120 2510 0 1 {name=l50 sig_type=std_logic lab=repn}
-C {lab_pin.sym} 80 2480 0 0 {name=l51 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 120 2450 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 2480 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {copy of the clock gate NAND} 260 2470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2640 0 0 {name=MRPB L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 120 2670 0 1 {name=l54 sig_type=std_logic lab=repn}
-C {lab_pin.sym} 80 2640 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {small load on ck, fanout of about two} 260 2150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2320 0 0 {name=MK1P L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2350 0 1 {name=l46 sig_type=std_logic lab=ckd1}
+C {lab_pin.sym} 80 2320 0 0 {name=l47 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 120 2290 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2320 0 1 {name=l49 sig_type=std_logic lab=vdd}
+T {on in power-down, so standard threshold} 260 2310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2480 0 0 {name=MK2N L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2450 0 1 {name=l50 sig_type=std_logic lab=ckd2}
+C {lab_pin.sym} 80 2480 0 0 {name=l51 sig_type=std_logic lab=ckd1}
+C {lab_pin.sym} 120 2510 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2480 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {sized so CK runs near 50 %, whole CK pulses at 0.25 V per side} 260 2470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2640 0 0 {name=MK2P L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 2670 0 1 {name=l54 sig_type=std_logic lab=ckd2}
+C {lab_pin.sym} 80 2640 0 0 {name=l55 sig_type=std_logic lab=ckd1}
 C {lab_pin.sym} 120 2610 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 2640 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {copy, held off} 260 2630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2800 0 0 {name=MRN1 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2770 0 1 {name=l58 sig_type=std_logic lab=rep1}
-C {lab_pin.sym} 80 2800 0 0 {name=l59 sig_type=std_logic lab=repn}
+T {hvt: VDD across it in power-down} 260 2630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2800 0 0 {name=MK3N L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2770 0 1 {name=l58 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 80 2800 0 0 {name=l59 sig_type=std_logic lab=ckd2}
 C {lab_pin.sym} 120 2830 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2800 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {copy of the first CLK inverter} 260 2790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2960 0 0 {name=MRP1 L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 120 2990 0 1 {name=l62 sig_type=std_logic lab=rep1}
-C {lab_pin.sym} 80 2960 0 0 {name=l63 sig_type=std_logic lab=repn}
+T {drives the CLK stage and its replica, fanout of about three} 260 2790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2960 0 0 {name=MK3P L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2990 0 1 {name=l62 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 80 2960 0 0 {name=l63 sig_type=std_logic lab=ckd2}
 C {lab_pin.sym} 120 2930 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 2960 0 1 {name=l65 sig_type=std_logic lab=vdd}
-T {copy of the first CLK inverter} 260 2950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3120 0 0 {name=MRN2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3090 0 1 {name=l66 sig_type=std_logic lab=rep2}
-C {lab_pin.sym} 80 3120 0 0 {name=l67 sig_type=std_logic lab=rep1}
-C {lab_pin.sym} 120 3150 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 3120 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {copy of the second CLK inverter} 260 3110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3280 0 0 {name=MRP2 L=0.15 W=8.4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 120 3310 0 1 {name=l70 sig_type=std_logic lab=rep2}
-C {lab_pin.sym} 80 3280 0 0 {name=l71 sig_type=std_logic lab=rep1}
-C {lab_pin.sym} 120 3250 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 3280 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {copy of the second CLK inverter} 260 3270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3440 0 0 {name=MRN3 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3410 0 1 {name=l74 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 80 3440 0 0 {name=l75 sig_type=std_logic lab=rep2}
-C {lab_pin.sym} 120 3470 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 3440 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {copy of the CLK driver} 260 3430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3600 0 0 {name=MRP3 L=0.15 W=19 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 120 3630 0 1 {name=l78 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 80 3600 0 0 {name=l79 sig_type=std_logic lab=rep2}
-C {lab_pin.sym} 120 3570 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 3600 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {copy of the CLK driver} 260 3590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3760 0 0 {name=CRL model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3730 0 0 {name=l82 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 100 3790 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {50 fF as on CLK, a half-size replica missed CLK by 2 %} 260 3750 0 0 0.25 0.25 {}
+T {on in power-down, so standard threshold} 260 2950 0 0 0.25 0.25 {}
+T {gated CLK stage} 0 3140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3240 0 0 {name=MON L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3210 0 1 {name=l66 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 80 3240 0 0 {name=l67 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 120 3270 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3240 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {weak like the pull-up path, so the average of CLK tracks its duty} 260 3230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3400 0 0 {name=MOP L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3430 0 1 {name=l70 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 80 3400 0 0 {name=l71 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 120 3370 0 1 {name=l72 sig_type=std_logic lab=hc}
+C {lab_pin.sym} 120 3400 0 1 {name=l73 sig_type=std_logic lab=vdd}
+T {standard threshold behind XMOH, fast edges at slow} 260 3390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3560 0 0 {name=MOH L=0.15 W=60 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 3590 0 1 {name=l74 sig_type=std_logic lab=hc}
+C {lab_pin.sym} 80 3560 0 0 {name=l75 sig_type=std_logic lab=gdb}
+C {lab_pin.sym} 120 3530 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 3560 0 1 {name=l77 sig_type=std_logic lab=vdd}
+T {hvt header, off in power-down, wide so CLK rises near VDD} 260 3550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3720 0 0 {name=MOL L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3690 0 1 {name=l78 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 80 3720 0 0 {name=l79 sig_type=std_logic lab=gdb}
+C {lab_pin.sym} 120 3750 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3720 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {holds CLK low while the gate is closed} 260 3710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3880 0 0 {name=MOC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3850 0 1 {name=l82 sig_type=std_logic lab=hc}
+C {lab_pin.sym} 80 3880 0 0 {name=l83 sig_type=std_logic lab=gdb}
+C {lab_pin.sym} 120 3910 0 1 {name=lk1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3880 0 1 {name=lk2 sig_type=std_logic lab=vss}
+T {header node held low while the gate is closed} 260 3870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4040 0 0 {name=MGN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4010 0 1 {name=lk3 sig_type=std_logic lab=gdb}
+C {lab_pin.sym} 80 4040 0 0 {name=lk4 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 120 4070 0 1 {name=lk5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 4040 0 1 {name=lk6 sig_type=std_logic lab=vss}
+T {opens the header while ckd3 is high, so the first pulse is whole} 260 4030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 4200 0 0 {name=MGP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4230 0 1 {name=lk7 sig_type=std_logic lab=gdb}
+C {lab_pin.sym} 80 4200 0 0 {name=lk8 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 120 4170 0 1 {name=lk9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 4200 0 1 {name=lk10 sig_type=std_logic lab=vdd}
+T {on in power-down, so standard threshold} 260 4190 0 0 0.25 0.25 {}
+T {CLK stage replica} 0 4380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4480 0 0 {name=MRN L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4450 0 1 {name=lk11 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 80 4480 0 0 {name=lk12 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 120 4510 0 1 {name=lk13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 4480 0 1 {name=lk14 sig_type=std_logic lab=vss}
+T {copy of XMON on the same ckd3} 260 4470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 4640 0 0 {name=MRP L=0.15 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4670 0 1 {name=lk15 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 80 4640 0 0 {name=lk16 sig_type=std_logic lab=ckd3}
+C {lab_pin.sym} 120 4610 0 1 {name=lk17 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 120 4640 0 1 {name=lk18 sig_type=std_logic lab=vdd}
+T {copy of XMOP} 260 4630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 4800 0 0 {name=MRH L=0.15 W=60 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 4830 0 1 {name=lk19 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 80 4800 0 0 {name=lk20 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 120 4770 0 1 {name=lk21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 4800 0 1 {name=lk22 sig_type=std_logic lab=vdd}
+T {copy of XMOH, stops the replica once CLK runs} 260 4790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 4960 0 0 {name=MRL L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4930 0 1 {name=lk23 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 80 4960 0 0 {name=lk24 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 120 4990 0 1 {name=lk25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 4960 0 1 {name=lk26 sig_type=std_logic lab=vss}
+T {copy of XMOL} 260 4950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 5120 0 0 {name=MRC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5090 0 1 {name=lk27 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 80 5120 0 0 {name=lk28 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 120 5150 0 1 {name=lk29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 5120 0 1 {name=lk30 sig_type=std_logic lab=vss}
+T {copy of XMOC} 260 5110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 5280 0 0 {name=CRL model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 5250 0 0 {name=lk31 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 100 5310 0 0 {name=lk32 sig_type=std_logic lab=vss}
+T {60 fF, the 50 fF load and the 10 fF wire on CLK} 260 5270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 5440 0 0 {name=MQNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5410 0 1 {name=lk33 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 80 5440 0 0 {name=lk34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 120 5470 0 1 {name=lk35 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 120 5440 0 1 {name=lk36 sig_type=std_logic lab=vss}
+T {replica runs while enabled with the gate closed} 260 5430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 5600 0 0 {name=MQNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5570 0 1 {name=lk37 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 80 5600 0 0 {name=lk38 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 120 5630 0 1 {name=lk39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 5600 0 1 {name=lk40 sig_type=std_logic lab=vss}
+T {selb is high while the gate is closed} 260 5590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 5760 0 0 {name=MQPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5790 0 1 {name=lk41 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 80 5760 0 0 {name=lk42 sig_type=std_logic lab=en}
+C {lab_pin.sym} 120 5730 0 1 {name=lk43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 5760 0 1 {name=lk44 sig_type=std_logic lab=vdd}
+T {on in power-down, so standard threshold} 260 5750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 5920 0 0 {name=MQPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5950 0 1 {name=lk45 sig_type=std_logic lab=roff}
+C {lab_pin.sym} 80 5920 0 0 {name=lk46 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 120 5890 0 1 {name=lk47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 5920 0 1 {name=lk48 sig_type=std_logic lab=vdd}
+T {no voltage across it in power-down, roff is high} 260 5910 0 0 0.25 0.25 {}
 T {duty average and reference} 900 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=RA W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 130 0 0 {name=l84 sig_type=std_logic lab=arep}

@@ -9,7 +9,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=ck}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=gate_en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=enb}
-C {opin.sym} -400 160 0 0 {name=p5 lab=clk}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=clk}
 C {opin.sym} -400 280 0 0 {name=p8 lab=gate}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
@@ -540,7 +540,7 @@ C {lab_pin.sym} 1920.0 1090.0 0 1 {name=l185 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1880.0 1120.0 0 0 {name=l186 sig_type=std_logic lab=gateb}
 C {lab_pin.sym} 1920.0 1150.0 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920.0 1120.0 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {drives the NAND gate input} 2060 1110 0 0 0.25 0.25 {}
+T {drives the header of the buffer's gated CLK stage} 2060 1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 1280 0 0 {name=MLGP L=0.15 W=4.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1920.0 1310.0 0 1 {name=l189 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1880.0 1280.0 0 0 {name=l190 sig_type=std_logic lab=gateb}
@@ -577,65 +577,4 @@ C {lab_pin.sym} 1880.0 2080.0 0 0 {name=l210 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1920.0 2050.0 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920.0 2080.0 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {closes the gate while en is low} 2060 2070 0 0 0.25 0.25 {}
-T {clock NAND} 1800 2260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 2360 0 0 {name=MNA L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920.0 2330.0 0 1 {name=l213 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 1880.0 2360.0 0 0 {name=l214 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1920.0 2390.0 0 1 {name=l215 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1920.0 2360.0 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {ck next to the output} 2060 2350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 2520 0 0 {name=MNB L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920.0 2490.0 0 1 {name=l217 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1880.0 2520.0 0 0 {name=l218 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1920.0 2550.0 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920.0 2520.0 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {gate input, static while running} 2060 2510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 2680 0 0 {name=MPA L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1920.0 2710.0 0 1 {name=l221 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 1880.0 2680.0 0 0 {name=l222 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1920.0 2650.0 0 1 {name=l223 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920.0 2680.0 0 1 {name=l224 sig_type=std_logic lab=vdd}
-T {hvt like the driver, so the CLK edges track} 2060 2670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 2840 0 0 {name=MPB L=0.15 W=2.1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1920.0 2870.0 0 1 {name=l225 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 1880.0 2840.0 0 0 {name=l226 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1920.0 2810.0 0 1 {name=l227 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920.0 2840.0 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {matches MPA} 2060 2830 0 0 0.25 0.25 {}
-T {CLK driver} 2700 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MN1 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820.0 130.0 0 1 {name=l229 sig_type=std_logic lab=drv1}
-C {lab_pin.sym} 2780.0 160.0 0 0 {name=l230 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 2820.0 190.0 0 1 {name=l231 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820.0 160.0 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {taper of about three} 2960 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 320 0 0 {name=MP1 L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2820.0 350.0 0 1 {name=l233 sig_type=std_logic lab=drv1}
-C {lab_pin.sym} 2780.0 320.0 0 0 {name=l234 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 2820.0 290.0 0 1 {name=l235 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820.0 320.0 0 1 {name=l236 sig_type=std_logic lab=vdd}
-T {hvt: VDD across it in power-down} 2960 310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MN2 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820.0 450.0 0 1 {name=l237 sig_type=std_logic lab=drv2}
-C {lab_pin.sym} 2780.0 480.0 0 0 {name=l238 sig_type=std_logic lab=drv1}
-C {lab_pin.sym} 2820.0 510.0 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820.0 480.0 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {trimmed for 50 % CLK duty at every corner} 2960 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 640 0 0 {name=MP2 L=0.15 W=8.4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2820.0 670.0 0 1 {name=l241 sig_type=std_logic lab=drv2}
-C {lab_pin.sym} 2780.0 640.0 0 0 {name=l242 sig_type=std_logic lab=drv1}
-C {lab_pin.sym} 2820.0 610.0 0 1 {name=l243 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820.0 640.0 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {sized with MP1 for equal CLK rise and fall delay} 2960 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MN3 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820.0 770.0 0 1 {name=l245 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 2780.0 800.0 0 0 {name=l246 sig_type=std_logic lab=drv2}
-C {lab_pin.sym} 2820.0 830.0 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820.0 800.0 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {short nfet holds CLK low in power-down} 2960 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 960 0 0 {name=MP3 L=0.15 W=19 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2820.0 990.0 0 1 {name=l249 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 2780.0 960.0 0 0 {name=l250 sig_type=std_logic lab=drv2}
-C {lab_pin.sym} 2820.0 930.0 0 1 {name=l251 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820.0 960.0 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {hvt: VDD across it in power-down} 2960 950 0 0 0.25 0.25 {}
+T {CLK is driven by the gated stage of rantank_buffer} -400 320 0 0 0.25 0.25 {}
