@@ -29,7 +29,7 @@ namespace eval noise {
     variable damping  20
     variable stage    1e3
     variable chain    {xbuf.xin xbuf.out1 xbuf.out2 xbuf.out3 ck
-                       xbuf.repn xbuf.rep1 xbuf.rep2 xbuf.rep}
+                       xbuf.ckd1 xbuf.ckd2 xbuf.ckd3 xbuf.rep}
     variable pi       3.14159265358979
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }

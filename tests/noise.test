@@ -150,7 +150,7 @@ test aids-known {one resistor across the tank and one across each stage} -body {
 test aids-chain {the bench's chain runs through eight stages from the buffer input to the replica} -body {
     set lines [split [noise::settling_aids $noise::damping $noise::stage $noise::chain] \n]
     list [llength $lines] [lindex $lines 1] [lindex $lines end]
-} -result {9 {Rstage1 xdut.xbuf.xin xdut.xbuf.out1 1e3} {Rstage8 xdut.xbuf.rep2 xdut.xbuf.rep 1e3}}
+} -result {9 {Rstage1 xdut.xbuf.xin xdut.xbuf.out1 1e3} {Rstage8 xdut.xbuf.ckd3 xdut.xbuf.rep 1e3}}
 
 test aids-garbled {a resistance that is not a positive number fails} -body {
     list [catch {noise::settling_aids 20 1k {xbuf.xin xbuf.out1}} message] [regexp {positive number} $message] \
