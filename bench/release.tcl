@@ -26,8 +26,13 @@ proc release::fail {message} {
 
 # ---------------------------------------------------------------- reading
 
+# mode is macro or placed, or a list of columns for the other scripts
 proc release::read_trace {path mode} {
-    set columns [dict get $::release::columns $mode]
+    if {[dict exists $::release::columns $mode]} {
+        set columns [dict get $::release::columns $mode]
+    } else {
+        set columns $mode
+    }
     if {![file readable $path]} {
         fail "cannot read trace '$path'"
     }
