@@ -112,3 +112,12 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.33 Retiming at slow with CK's duty off its nominal
    The release bench was run at slow outside CI on scratch copies of its deck in which a fixed source set the buffer's input bias in place of the duty loop's integrator (finding 41). With CK at 45.06 % the gate opened at every one of the 21 steps of the sweep and at the bisected phase, with no runt (first CLK edge 2.54 to 2.90 ns after the gate_en edge; CLK itself ran at 39.6 %, since the loop was open). With CK at 55.16 % the first retiming flip-flop never took gate_en: its master node rose to 0.89 to 0.94 V in each CK-low phase of 184 ps and fell back, and no CLK edge came in the 9 ns after gate_en at the first step. The first flip-flop took gate_en with CK near 53.3 % one cycle late, and near 51.6 % on time (input bias 0.780 to 0.795 V, CK duty from short runs of the same copy, slow, schematic). The loop holds CK near 49.6 % at slow (release bench, nominal) and 51.2 to 51.4 % in the samples that were looked at, so the masters have 2 to 4 % of CK duty in hand there. The case is listed as release_ck_duty_high, because faster masters or retiming on a divided clock (finding 38) are needed to mend it.
+
+1.34 Released clock from a replica outside the loop
+   The duty bench now holds the gate closed, opens it 85 ns after EN and judges every CLK cycle from the first. On the clock gate with a NAND and three inverters it gave 41.26 to 55.91 % at slow with ten samples, while tt and fast stayed within the row (duty bench, slow, schematic, finding 40). Two causes added up. The first cycle was about 4.5 % shorter than the second in every sample, because each stage's first rising edge started from a settled rail (CLKN was coupled up to 1.77 V by the CK edge) while in the periodic state at slow the nodes never settle within a half period. Before the release the loop held a four-stage replica of the gate's NAND and inverters at half the supply, and each of those inverters, with hvt PMOS of little overdrive at ss, 1.62 V, -40 C, skews the duty by about 10 % on its own, so their delay mismatch against the gate's own stages reached CLK (in one sample the replica ran at 52.2 % and CLK's first cycles at 55.9 %). Four attempts were made on scratch copies of the slow nominal run before the design changed:
+
+   - A stronger latch output (XMLGP 4.5 to 9 um, XMLND and XMLNC 1.5 to 3 um) moved the gate's crossing by 7 ps and left the first cycle at 46.7 %.
+   - Gating moved into the last stage, with the replica removed and the loop averaging CK before the release, and then with a replica of that last stage on CK, both put the duty loop into a limit cycle of 5 to 7 ns before the gate opened, with CK runts that the retiming flip-flops never passed.
+   - Standard-threshold PMOS in the NAND and second inverter of both paths gave the same limit cycle.
+
+   The limit cycles came with CK's duty pushed far from 50 % by the stages after it, which is where the loop's gain is highest (section 1.25). CK now feeds three inverters that run whenever EN is high, and CLK is driven by a last stage whose 60 um hvt header is opened by the latch output through one inverter while that stage's input is high, so the first pulse comes from stages in their periodic state. Before the release the loop averages a copy of that last stage on the same input into 60 fF (the 50 fF load and the 10 fF wire), and the copy's own header turns off once CLK runs. Only one stage is outside the loop before the release. On the way, a 28 um header with a 14 um PMOS left the copy swinging only to 1.50 V, so its average no longer told its crossing duty (54.2 % with the average at half the supply), and a 0.8 um NMOS in the second inverter put CK near 36 %, where the loop fell into the limit cycle again with 0.25 V on each tank node and the release bench gave no figure; 1.2 um put CK at 59 %, where the retiming flip-flops never passed gate_en. With a 2.0 um NMOS CK runs near 49 % and the loop is stable at 0.25 V per side. The duty is 50.90 to 53.59 % at slow, 50.68 to 53.11 % at tt and 51.46 to 53.24 % at fast with ten samples, the active current fell from 7.86 to 7.35 mA because the four-stage replica is gone, and the release window, bisected at slow, gives 51.91 % with the latch ahead of a gated last stage (duty, power and release benches, schematic).
