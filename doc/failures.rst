@@ -111,7 +111,7 @@ Each failure met while designing is kept below with its cause and fix, in the or
    In the first split, with two wakes of 124 ns, the second wake's READY came 1.3 ns before a REFCLK rise at slow, and a READY just after that rise would have left fewer than eight CLK cycles in the wake, which the post script fails. With the wakes at 106 and 117 ns and REFCLK starting at 7 ns, READY comes 7 to 12 ns before a rise in the first wake and 19 to 23 ns before one in the second at tt, slow and fast, with 3.5 ns to spare in each. A change that moves READY by more than a few ns will fail the macro bench's post script before it can hide a missed row.
 
 1.33 Retiming at slow with CK's duty off its nominal
-   The release bench was run at slow outside CI on scratch copies of its deck in which a fixed source set the buffer's input bias in place of the duty loop's integrator (finding 41). With CK at 45.06 % the gate opened at every one of the 21 steps of the sweep and at the bisected phase, with no runt (first CLK edge 2.54 to 2.90 ns after the gate_en edge; CLK itself ran at 39.6 %, since the loop was open). With CK at 55.16 % the first retiming flip-flop never took gate_en: its master node rose to 0.89 to 0.94 V in each CK-low phase of 184 ps and fell back, and no CLK edge came in the 9 ns after gate_en at the first step. The first flip-flop took gate_en with CK near 53.3 % one cycle late, and near 51.6 % on time (input bias 0.780 to 0.795 V, CK duty from short runs of the same copy, slow, schematic). The loop holds CK near 49.6 % at slow (release bench, nominal) and 51.2 to 51.4 % in the samples that were looked at, so the masters have 2 to 4 % of CK duty in hand there. The case is listed as release_ck_duty_high, because faster masters or retiming on a divided clock (finding 38) are needed to mend it.
+   The release bench was run at slow outside CI on scratch copies of its deck in which a fixed source set the buffer's input bias in place of the duty loop's integrator (finding 41). With CK at 45.06 % the gate opened at every one of the 21 steps of the sweep and at the bisected phase, with no runt (first CLK edge 2.54 to 2.90 ns after the gate_en edge; CLK itself ran at 39.6 %, since the loop was open). With CK at 55.16 % the first retiming flip-flop never took gate_en: its master node rose to 0.89 to 0.94 V in each CK-low phase of 184 ps and fell back, and no CLK edge came in the 9 ns after gate_en at the first step. The first flip-flop took gate_en with CK near 53.3 % one cycle late, and near 51.6 % on time (input bias 0.780 to 0.795 V, CK duty from short runs of the same copy, slow, schematic). The loop holds CK near 49.6 % at slow (release bench, nominal) and 51.2 to 51.4 % in the samples that were looked at, so the masters have 2 to 4 % of CK duty in hand there. The same runs were repeated on the design of section 1.34, with the input bias fixed at 0.7665 and 0.7925 V. With CK at 45.21 % the gate opened at every step of the sweep and at the bisected phase, with no runt and the first CLK edge 2.51 to 2.87 ns after gate_en. With CK at 54.79 % the first flip-flop took gate_en only after about seven CK cycles, and the first CLK edge came 5.7 ns after gate_en at every step, with whole pulses (release bench scratch copies, slow, schematic). The loop holds CK near 49 % at slow on that design (48.92 %, release bench, nominal). The case is listed as release_ck_duty_high, because faster masters or retiming on a divided clock (finding 38) are needed to mend it.
 
 1.34 Released clock from a replica outside the loop
    The duty bench now holds the gate closed, opens it 85 ns after EN and judges every CLK cycle from the first. On the clock gate with a NAND and three inverters it gave 41.26 to 55.91 % at slow with ten samples, while tt and fast stayed within the row (duty bench, slow, schematic, finding 40). Two causes added up. The first cycle was about 4.5 % shorter than the second in every sample, because each stage's first rising edge started from a settled rail (CLKN was coupled up to 1.77 V by the CK edge) while in the periodic state at slow the nodes never settle within a half period. Before the release the loop held a four-stage replica of the gate's NAND and inverters at half the supply, and each of those inverters, with hvt PMOS of little overdrive at ss, 1.62 V, -40 C, skews the duty by about 10 % on its own, so their delay mismatch against the gate's own stages reached CLK (in one sample the replica ran at 52.2 % and CLK's first cycles at 55.9 %). Four attempts were made on scratch copies of the slow nominal run before the design changed:
