@@ -8,7 +8,7 @@ rantank design review
 1 Findings
 ----------
 
-The plan was read against the specification by reviewers with no part in it, in three rounds, the first four blocks were read again as netlists after they had been simulated, and the whole macro on the schematic was read and rerun in a fourth round. The change of the READY threshold that answers findings 22 to 25 was read by one more reviewer before it was taken (findings 31 to 34). Each finding below was checked and the plan was changed. The table gives the failing case in short, its severity, the fix, the test or run that covers it and its result so far. A result names the bench, corner and view of the run. "Not run" means that the test does not exist yet, and the finding is then listed in signoff/pending.
+The plan was read against the specification by reviewers with no part in it, in three rounds, the first four blocks were read again as netlists after they had been simulated, and the whole macro on the schematic was read and rerun in a fourth round. The change of the READY threshold that answers findings 22 to 25 was read by one more reviewer before it was taken (findings 31 to 34), and the landed threshold and output path, with the cost of CI, were read and rerun in a fifth round (findings 35 to 42). Each finding below was checked and the plan was changed. The table gives the failing case in short, its severity, the fix, the test or run that covers it and its result so far. A result names the bench, corner and view of the run. "Not run" means that the test does not exist yet, and the finding is then listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,54 @@ The plan was read against the specification by reviewers with no part in it, in 
      - The power figure is now the VDD pin plus the IREF pin
      - power bench at tt
      - 7.74 mA at tt, of which 0.10 mA is the IREF pin, within the 8 mA limit (power, tt, schematic)
+   * - 35
+     - CI costs 169.7 CPU-minutes on the schematic, with no room for the extracted core, the model, the flow and the faults, and the release and bufloop runs take 8 to 11 minutes each
+     - high
+     - A 10 ps step where it moves no figure beyond what its row needs, four bufloop tones in one transient, a shorter threshold wake with its ramps moved by alter, the macro's placed wake in a deck of its own
+     - `/usr/bin/time -v bash .ci/run` on a clean clone, and the README's cost table with each changed bench's figures old and new
+     - 128.5 CPU-minutes in 24.2 minutes, and 175.7 in 28.2 minutes once the placed bench ran, on a machine that ran every bench about 30 % slower, against 169.7 before; over the 120 allowed, listed as ci_budget (README, section 4)
+   * - 36
+     - Active current has 1.8 % of margin at tt
+     - medium
+     - Power bench kept on every change of the output path and, once it exists, on the extracted core
+     - power bench at tt
+     - 7.35 mA at tt since the four-stage replica was removed, 8 % under the limit (power, tt, schematic)
+   * - 37
+     - The high-resistor crossing's threshold row has 23 mV of room, and the unit-capacitor bank used it up
+     - high
+     - Room by design, before the drawn core
+     - crossing configuration, threshold, 10 samples
+     - not run yet, the drawn core is listed in signoff/pending
+   * - 38
+     - More retiming stages cannot close the release window
+     - medium
+     - Retiming on a divided clock or faster flip-flops, after the specification is built
+     - release bench, release_window at slow
+     - 51.91 % at slow since the latch opens the header of the last stage, met, with no stage added (release, slow, schematic)
+   * - 39
+     - A short sleep skips the duty loop's precharge, and CLK runs at 12 to 30 % for dozens of cycles
+     - high
+     - Precharge timer cleared in power-down by an NMOS on enb
+     - macro bench with two sleeps of 8 ns, release_duty at every corner
+     - release_duty 51.2, 51.8 and 51.9 % at tt, slow and fast; 11.82 % at slow on a copy without the clearing NMOS (macro, schematic)
+   * - 40
+     - The released clock's first cycles were never judged across mismatch, and miss 45 % at slow
+     - high
+     - Duty bench opens the gate 85 ns after EN and judges every CLK cycle from the first
+     - duty bench, 10 samples at every corner
+     - 50.68 to 53.11, 50.90 to 53.59 and 51.46 to 53.24 % at tt, slow and fast after the last stage became the gate, against 41.26 to 55.91 % at slow before (duty, schematic)
+   * - 41
+     - The retiming flip-flops may have no margin against CK's duty at slow
+     - medium
+     - Run at slow with CK near 45 and 55 %, outside CI
+     - scratch copies of the release deck with the buffer's bias fixed, slow
+     - gate opens at 45.06 %, never opens at 55.16 %, one cycle late near 53.3 %, with CK near 49.6 % in the nominal run; listed as release_ck_duty_high (rantank design failures, section 1.33)
+   * - 42
+     - CLK's last pulse is cut at power-down
+     - low
+     - Close the gate in a CK-low phase before the asynchronous clear, after the specification is built
+     - none yet
+     - not run, listed as clk_last_pulse
 
 2 Cases of the second review
 ----------------------------
