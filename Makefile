@@ -36,7 +36,7 @@ macro: build
 # no samples run apart.
 crossing: build
 	signoff sim bench/crossing.toml wake threshold duty --samples 10 --out build/signoff/crossing
-	signoff sim bench/crossing.toml bufstart release --samples 0 --out build/signoff/crossing_nominal
+	signoff sim bench/crossing.toml bufstart release window --samples 0 --out build/signoff/crossing_nominal
 
 test: build
 	tclsh tests/spiral.test

@@ -16,6 +16,11 @@ duty: duty cycle of every CLK cycle from the gate's opening, into 50 fF
 
 .save v(clk) v(vdd)
 
+* The configuration's charge tolerance of 1e-16 C stays here: against a run
+* with reltol at 1e-4, the worst sample at slow read 0.03 % high with it and
+* 0.10 % low with ngspice's default of 1e-14 C, which took about a fifth less
+* time (rantank design failures, section 1.35)
+
 .control
 stop when time = $&t_open
 tran 5p $&t_stop $&t_keep 10p

@@ -48,6 +48,12 @@ Cclk    clk     0       50f
 * KLU took 14 % less time than the default solver on the macro bench
 .option klu
 
+* ngspice's default charge tolerance, in place of the 1e-16 C that the
+* configuration sets, took half the time with KLU, ran through every corner,
+* and moved ready_after_refclk_ps by 0.2 to 0.5 ps and t_clk_worst_ns by
+* 0.1 to 0.3 ns (tt, slow and fast, schematic)
+.option chgtol=1e-14
+
 .control
 * ---------------------------------------------------------------- wakes P and R
 * The run halts in the sleep after R. Up to 93 ns it is the same transient as

@@ -38,6 +38,12 @@ Cclk    clk     0       50f
 
 .save v(clk) i(vdd) i(viref)
 
+* KLU took 12 % less time than the default solver, and moved idd_active_ma
+* by 0.00004 mA (tt, schematic). ngspice's default charge tolerance, in
+* place of the 1e-16 C that the configuration sets, then took a third of the
+* time and moved it by 0.0003 mA (tt, schematic).
+.option klu chgtol=1e-14
+
 .control
 tran 5p 180n 0 10p
 

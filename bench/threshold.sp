@@ -118,6 +118,10 @@ Rtn     tns     tn      {r_tank}
 .csparam past_3      = {past_3}
 .csparam ramp_3      = {(lead_3 + past_3) / (rate_3 * 1e9)}
 
+* KLU took 17 % less time than the default solver, and moved v_rise_v by
+* 9 uV and hysteresis_v by 13 uV (tt, schematic)
+.option klu
+
 * ---------------------------------------------------------------- measures
 .control
 set wr_singlescale

@@ -70,7 +70,22 @@ Rclg    clgs    clg     1k
 .save v(xdut.xcore.b2p) v(xdut.xcore.b2n)
 
 .control
-tran 5p 80n 0 10p
+* The mismatch runs feed the amplitude and bank-node rows only, so their
+* free wake ends at 60 ns, with every window taken back from its end. The
+* settled amplitude over 55 to 60 ns lies 0.1 to 1.1 mV above the one over
+* 75 to 80 ns, and the bank nodes' peak over 40 to 60 ns 1.2 to 3.1 mV above
+* the one over 60 to 80 ns, at tt, slow, fast and both crossings (nominal
+* runs of this bench, schematic). The frequency figures of a mismatch run
+* come from 48 ns on and are judged by no row.
+if mm_run = 0
+    tran 5p 80n 0 10p
+else
+    tran 5p 60n 0 10p
+end
+let t_stop  = time[length(time) - 1]
+let t_last5 = t_stop - 5n
+let t_freq  = t_stop - 12n
+let t_peaks = t_stop - 20n
 let vd = v(xdut.tp) - v(xdut.tn)
 
 * wake timing
@@ -85,32 +100,32 @@ let t_before = t_rdy - 0.45e-9
 meas tran vd_max_rdy max vd from=$&t_before to=$&t_rdy
 meas tran vd_min_rdy min vd from=$&t_before to=$&t_rdy
 let amp_at_ready_v = (vd_max_rdy - vd_min_rdy) / 2
-meas tran vd_max_end max vd from=75n to=80n
-meas tran vd_min_end min vd from=75n to=80n
+meas tran vd_max_end max vd from=$&t_last5 to=$&t_stop
+meas tran vd_min_end min vd from=$&t_last5 to=$&t_stop
 let amp_settled_v = (vd_max_end - vd_min_end) / 2
 
 * frequency over ten periods after READY and at the end
 meas tran t_r0  when vd=0 rise=1  td=$&t_rdy
 meas tran t_r10 when vd=0 rise=11 td=$&t_rdy
-meas tran t_s0  when vd=0 rise=1  td=68n
-meas tran t_s10 when vd=0 rise=11 td=68n
+meas tran t_s0  when vd=0 rise=1  td=$&t_freq
+meas tran t_s10 when vd=0 rise=11 td=$&t_freq
 let f_ready    = 10 / (t_r10 - t_r0)
 let f_settled  = 10 / (t_s10 - t_s0)
 let f_error_at_ready_pct = abs(f_ready - f_settled) / f_settled * 100
 let f_settled_ghz = f_settled * 1e-9
 
 * headroom and start-up
-meas tran tail_vds_v avg v(xdut.xcore.ns) from=75n to=80n
+meas tran tail_vds_v avg v(xdut.xcore.ns) from=$&t_last5 to=$&t_stop
 meas tran vdiff_at_biasok_v find vd at=$&t_bok
 
 * inner nodes of the off bits 0 to 2 at code 8, settled
-meas tran peak_b0p max v(xdut.xcore.b0p) from=60n to=80n
-meas tran peak_b0n max v(xdut.xcore.b0n) from=60n to=80n
-meas tran peak_b1p max v(xdut.xcore.b1p) from=60n to=80n
-meas tran peak_b1n max v(xdut.xcore.b1n) from=60n to=80n
-meas tran peak_b2p max v(xdut.xcore.b2p) from=60n to=80n
-meas tran peak_b2n max v(xdut.xcore.b2n) from=60n to=80n
-meas tran vdd_end avg v(vdd) from=60n to=80n
+meas tran peak_b0p max v(xdut.xcore.b0p) from=$&t_peaks to=$&t_stop
+meas tran peak_b0n max v(xdut.xcore.b0n) from=$&t_peaks to=$&t_stop
+meas tran peak_b1p max v(xdut.xcore.b1p) from=$&t_peaks to=$&t_stop
+meas tran peak_b1n max v(xdut.xcore.b1n) from=$&t_peaks to=$&t_stop
+meas tran peak_b2p max v(xdut.xcore.b2p) from=$&t_peaks to=$&t_stop
+meas tran peak_b2n max v(xdut.xcore.b2n) from=$&t_peaks to=$&t_stop
+meas tran vdd_end avg v(vdd) from=$&t_peaks to=$&t_stop
 compose bank_peaks values $&peak_b0p $&peak_b0n $&peak_b1p $&peak_b1n $&peak_b2p $&peak_b2n
 let bank_node_peak_v = vecmax(bank_peaks)
 let bank_node_over_vdd_v = bank_node_peak_v - vdd_end
@@ -129,10 +144,14 @@ echo "bank_node_over_vdd_v = $&bank_node_over_vdd_v"
 * ---------------------------------------------------------------- slow wake
 * The measures take names of their own, so a READY that never rises leaves
 * no value of the free wake behind. A 5 ps step moved amp_at_ready_v by
-* 0.1 mV at slow_rlow and took a third longer.
+* 0.1 mV at slow_rlow and took a third longer. The run stops once READY is
+* past 1.2 V, above its 0.9 V measure at every supply, since nothing after
+* READY is measured; a READY that never rises runs on to t_slow and leaves
+* no value.
 if mm_run = 0
     alterparam slow_wake = 1
     reset
+    stop when v(ready) > 1.2
     tran 10p $&t_slow
     let vd = v(xdut.tp) - v(xdut.tn)
 
@@ -153,16 +172,9 @@ if mm_run = 0
     let slow_early_v = (slow_max_early - slow_min_early) / 2
     let slow_growth_mv_per_ns = (slow_amp_v - slow_early_v) * 1e3 / 20
 
-    * amplitude once the clamp is off
-    let slow_t_last = t_slow - 5e-9
-    meas tran slow_max_end max vd from=$&slow_t_last to=$&t_slow
-    meas tran slow_min_end min vd from=$&slow_t_last to=$&t_slow
-    let slow_settled_v = (slow_max_end - slow_min_end) / 2
-
     echo "amp_at_ready_v = $&slow_amp_v"
     echo "slow_ready_ns = $&slow_ready_ns"
     echo "slow_growth_mv_per_ns = $&slow_growth_mv_per_ns"
-    echo "slow_settled_v = $&slow_settled_v"
 end
 .endc
 

@@ -121,3 +121,12 @@ Each failure met while designing is kept below with its cause and fix, in the or
    - Standard-threshold PMOS in the NAND and second inverter of both paths gave the same limit cycle.
 
    The limit cycles came with CK's duty pushed far from 50 % by the stages after it, which is where the loop's gain is highest (section 1.25). CK now feeds three inverters that run whenever EN is high, and CLK is driven by a last stage whose 60 um hvt header is opened by the latch output through one inverter while that stage's input is high, so the first pulse comes from stages in their periodic state. Before the release the loop averages a copy of that last stage on the same input into 60 fF (the 50 fF load and the 10 fF wire), and the copy's own header turns off once CLK runs. Only one stage is outside the loop before the release. On the way, a 28 um header with a 14 um PMOS left the copy swinging only to 1.50 V, so its average no longer told its crossing duty (54.2 % with the average at half the supply), and a 0.8 um NMOS in the second inverter put CK near 36 %, where the loop fell into the limit cycle again with 0.25 V on each tank node and the release bench gave no figure; 1.2 um put CK at 59 %, where the retiming flip-flops never passed gate_en. With a 2.0 um NMOS CK runs near 49 % and the loop is stable at 0.25 V per side. The duty is 50.90 to 53.59 % at slow, 50.68 to 53.11 % at tt and 51.46 to 53.24 % at fast with ten samples, the active current fell from 7.86 to 7.35 mA because the four-stage replica is gone, and the release window, bisected at slow, gives 51.91 % with the latch ahead of a gated last stage (duty, power and release benches, schematic).
+
+1.35 CI over its CPU budget after the clock path changed
+   `/usr/bin/time -v bash .ci/run` on clean clones cost 128.5 CPU-minutes without the placed bench and 175.7 with it, against 120 for the schematic benches, and the release run at slow took 345 s on a quiet machine (`signoff sim signoff/rantank.toml release --corner slow --samples 0`), near the 6 minutes a run may take. Each bench was then timed on one core with the other cores partly loaded, on copies of its run folder, against its own figures:
+
+   - The slow-growth wake runs to 682 ns, while READY rises near 319 ns and nothing after it is measured. It now stops once READY is past 1.2 V. Every figure of the nominal run at tt was the same to the last digit, and the run took 106 s against 215 s (wake bench, tt, schematic). The settled amplitude after the clamp's release, which no row read, is no longer printed.
+   - The mismatch runs of the wake bench feed only the amplitude and bank-node rows, so their free wake ends at 60 ns instead of 80 ns, with each window taken back from the end. Over the nominal runs at tt, slow, fast and both CI crossings the settled amplitude over 55 to 60 ns lay 0.1 to 1.1 mV above that over 75 to 80 ns, and the bank nodes' peak 1.2 to 3.1 mV above. With ten samples the least settled amplitude moved from 1.15438 to 1.15447 V at tt and from 1.23705 to 1.23829 V at slow, the highest bank-node peak from 1.7561 to 1.7582 V and from 1.5761 to 1.5772 V, and a run took 21 s against 27 s (wake bench, ten samples, schematic).
+   - KLU took 17 % less time on the threshold bench, 12 % on power, 21 % on powerdown and 11 % on release, with figures within 13 uV, 0.00004 mA, 0.000003 uA and the same digits. On duty it took 6 % longer, on wake 2 % and on tune 4 % less, so those keep the default solver (tt, release at slow, schematic).
+   - The configuration's charge tolerance of 1e-16 C was set when the macro bench stopped at slow with too small a time step. ngspice's default of 1e-14 C let a bench step farther wherever a node holds little charge. With KLU the macro and placed benches now run through at tt, slow and fast with it in half the time, with t_ready_ns within 0.002 ns, release_duty_pct within 0.01 % and ready_after_refclk_ps within 0.5 ps. It also took 25 % less time on tune (f_best_ghz 1.3 MHz lower), 21 % on bufloop (margin 0.6 deg higher), two thirds on power (0.0003 mA), 46 % on powerdown (0.3 nA higher at fast) and 20 % on release and window (duty 0.07 and 0.01 % lower), so those decks set it back. It is not taken in four benches. In the wake bench it moved f_error_at_ready_pct from 0.135 to 0.120 % at tt, which would decide the stretch row rather than measure it. In the bufstart bench the tt run's bias drifted by 1.01 mV over its last 20 ns and the post script refused it. The threshold bench gained no time with KLU in place. In the duty bench the worst sample at slow read 53.447 % with it, 53.578 % with 1e-16 C and 53.551 % with 1e-16 C and reltol at 1e-4, so the default tolerance was 0.10 % low, toward passing, against 0.03 % high (duty bench, slow, sample 5, schematic).
+   - The release bench swept 21 steps and then bisected from the step of the flip, 32 transients in one run. The sweep stays in the release deck, and the bisection is a window deck of its own, which brackets the flip between a delay of 0 and one CK period and bisects to 10 fs in 18 transients. Both include one circuit file. At slow the sweep took 188 s and the bisection 161 s, with duty_worst_pct 51.806 % and window_duty_pct 51.866 % (release and window benches, slow, schematic).

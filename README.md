@@ -59,7 +59,7 @@ Every row that is not met, and every part that is not built yet, is listed with 
 
 ### 1.1 Crossings
 
-The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart and release benches at all three. The figures below are from the schematic. The wake and threshold figures of the two hot crossings come from signoff/crossing.toml in the CI run of the table, and those of the cold crossing from `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command. That run was made before the duty loop's OTA tails were doubled, a change inside the buffer, which the threshold bench does not hold and the wake bench holds only as a load on the tank. The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart and release figures from `signoff sim bench/crossing.toml bufstart release --samples 0`, all three after that change.
+The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart and release benches at all three. The figures below are from the schematic. The wake and threshold figures of the two hot crossings come from signoff/crossing.toml in the CI run of the table, and those of the cold crossing from `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command. That run was made before the duty loop's OTA tails were doubled, a change inside the buffer, which the threshold bench does not hold and the wake bench holds only as a load on the tank. The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart, release and window figures from `signoff sim bench/crossing.toml bufstart release window --samples 0`, all on the gated last stage of the clock path, with the duty bench opening the gate 85 ns after EN and judging every cycle from the first, and the release and window decks of section 4.
 
 | Figure | ff, 1.62 V, 85 C, res and cap low | ff, 1.98 V, 85 C, res and cap high | ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|---|
@@ -71,12 +71,12 @@ The locked corners pair each resistor corner with the temperature that hides it,
 | Hysteresis, ten samples (mV) | 67 to 94 | 77 to 104 | 52 to 68 |
 | Tank common mode taken by the threshold bench (V) | 1.061 | 1.466 | 0.888 |
 | Split of the 0.1 V margin (V) | 0.866 | 0.71 | 0.866 |
-| Duty cycle, ten samples (%) | 50.15 to 51.45 | 49.78 to 51.27 | 51.18 to 52.46 |
-| EN to buffer bias within 10 mV, nominal (ns) | 33.9 | 17.7 | 24.5 |
-| Worst first-eight-cycle duty over the gate_en sweep, nominal (%) | 49.36 | 50.94 | 46.06 |
-| Worst first-eight-cycle duty at the bisected gate_en phase, nominal (%) | 49.38 | 50.94 | 45.95 |
+| Duty cycle, every cycle from the release, ten samples (%) | 49.17 to 52.34 | 49.01 to 51.80 | 51.27 to 54.18 |
+| EN to buffer bias within 10 mV, nominal (ns) | 15.1 | 18.2 | 32.1 |
+| Worst first-eight-cycle duty over the gate_en sweep, nominal (%) | 50.91 | 49.47 | 52.25 |
+| Worst first-eight-cycle duty at the bisected gate_en phase, nominal (%) | 50.90 | 49.47 | 52.29 |
 
-The duty, buffer start-up and release figures of this table were taken on the clock gate that drove CLK through a NAND and three inverters, and have not been rerun at the crossings since the last stage became the gate. The high resistor crossing has the tank with the most loss, so its split is lower. At ss, 1.62 V, -40 C with the low resistor corner the off bank bit's inner node, which follows its tank node, peaks 22 mV above the 1.62 V supply, within the 0.1 V that the junction row allows. The duty, buffer start-up and release figures are met at all three crossings. Before the OTA tails were doubled, the duty loop fell into a limit cycle of about 7 ns at the cold crossing when the release bench drove it with 0.25 V on each tank node, and that bench gave no figure there (rantank design failures, section 1.25).
+The duty, buffer start-up and release figures of this table were rerun at the crossings after the last stage became the gate; on the clock gate before it they read 50.15 to 52.46 % (duty, judged from 70 to 80 ns with the gate open from EN), 17.7 to 33.9 ns and 45.95 to 50.94 %. At the cold crossing the duty's widest sample reads 54.18 %, 0.82 % inside the row. The high resistor crossing has the tank with the most loss, so its split is lower. At ss, 1.62 V, -40 C with the low resistor corner the off bank bit's inner node, which follows its tank node, peaks 22 mV above the 1.62 V supply, within the 0.1 V that the junction row allows. The duty, buffer start-up and release figures are met at all three crossings. Before the OTA tails were doubled, the duty loop fell into a limit cycle of about 7 ns at the cold crossing when the release bench drove it with 0.25 V on each tank node, and that bench gave no figure there (rantank design failures, section 1.25).
 
 ### 1.2 Wake and release
 
@@ -91,7 +91,7 @@ The macro bench wakes the whole macro from power-down for 106 ns, puts it to sle
 | Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1270 | 1015 | 1510 |
 | Worst duty of the first eight CLK cycles (%) | 51.2 | 51.8 | 51.9 |
 
-READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.5 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and then bisects the gate_en delay to 10 fs at the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.87 % and the bisected phase gives 51.91 % (release bench, slow, schematic). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
+READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.5 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.87 % and the bisected phase gives 51.91 % (release bench, slow, schematic). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
 
 ### 1.3 Tuning
 
@@ -144,7 +144,7 @@ The project needs the tools of the machine it was written on: xschem, ngspice (w
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the spiral model and the sequencer's views, then runs the macro and placed benches at tt and prints their figures |
-| `make crossing` | runs the wake, threshold, duty, bufstart and release benches at the three corner crossings, with ten samples where a row has them, outside CI |
+| `make crossing` | runs the wake, threshold, duty, bufstart, release and window benches at the three corner crossings, with ten samples where a row has them, outside CI |
 | `make test` | builds everything, runs the project's own tests and `signoff run` on every configuration in signoff/ (signoff/rantank.toml and signoff/crossing.toml) |
 
 The inductor calculator is called as `tclsh inductor/spiral.tcl -turns N -width UM -spacing UM -inner UM [-out FILE]` or `tclsh inductor/spiral.tcl -tank-freq HZ -tank-cap F`, and prints one `name = value` line per figure.
