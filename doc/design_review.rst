@@ -175,19 +175,19 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - The duty loop averages CLK once the clock gate's latch is open and the replica before, so every stage of the output path is inside the loop
      - duty bench, ten samples at every corner
-     - 50.94 to 52.47, 50.95 to 52.52 and 50.06 to 51.27 % at tt, slow and fast in the last CI run (duty, schematic); 50.15 to 52.46 % over the three crossings; before the change 43.41 to 56.12 % at slow
+     - 50.68 to 53.11, 50.90 to 53.59 and 51.46 to 53.24 % at tt, slow and fast, every cycle from the release, in the CI run of the README's results table, on the gated last stage of finding 40 (duty, schematic); 49.01 to 54.18 % over the three crossings (`signoff sim bench/crossing.toml duty --samples 10`); before the change 43.41 to 56.12 % at slow
    * - 27
      - Retiming flip-flops leave a metastable window at slow
      - medium
-     - Four retiming flip-flops instead of two; the row is missed after three recorded attempts, because the latch still samples gate_en at the flip and the stages only narrow that phase
-     - release bench, bisection of the gate_en delay to 10 fs at slow, project row release_window
-     - 38.13 % at slow in the last CI run, with four flip-flops and the duty loop's OTA tails doubled, 42.13 % before that, 19.8 % with two flip-flops (release, schematic); release sweep 46.73 %; 45.95 % at the cold low-resistor crossing; listed as missed in signoff/pending
+     - Four retiming flip-flops instead of two, which left the row missed after three recorded attempts, because the latch still samples gate_en at the flip; then the latch made to open the header of the gated last stage (finding 40), so that a late decision opens the header within the last stage's high input phase
+     - window bench, bisection of the gate_en delay to 10 fs at slow, project row release_window
+     - 51.87 % at slow, met (window, slow, schematic, CI run of the README's results table); 50.90 to 52.29 % at the three crossings; on the clock gate before, 38.13 % with four flip-flops and 19.8 % with two (release, schematic)
    * - 28
      - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
      - medium
-     - Threshold bench takes the common mode from a wake of the same corner in the same deck; `make crossing` runs the wake, threshold, duty, bufstart and release benches at the three crossings, with ten samples where a row has them; two crossings in CI on the wake and threshold rows
+     - Threshold bench takes the common mode from a wake of the same corner in the same deck; `make crossing` runs the wake, threshold, duty, bufstart, release and window benches at the three crossings, with ten samples where a row has them; two crossings in CI on the wake and threshold rows
      - make crossing, signoff/crossing.toml
-     - every crossing row met (make crossing and signoff/crossing.toml, schematic); the common mode at ff, 1.62 V, 85 C is now taken as 1.061 V from the circuit
+     - every crossing row met (make crossing and signoff/crossing.toml, schematic; the duty, bufstart, release and window crossings rerun on the gated last stage); the common mode at ff, 1.62 V, 85 C is now taken as 1.061 V from the circuit
    * - 29
      - Off bank bits swing above the supply
      - medium
@@ -227,9 +227,9 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 35
      - CI costs 169.7 CPU-minutes on the schematic, with no room for the extracted core, the model, the flow and the faults, and the release and bufloop runs take 8 to 11 minutes each
      - high
-     - A 10 ps step where it moves no figure beyond what its row needs, four bufloop tones in one transient, a shorter threshold wake with its ramps moved by alter, the macro's placed wake in a deck of its own
+     - A 10 ps step where it moves no figure beyond what its row needs, four bufloop tones in one transient, a shorter threshold wake with its ramps moved by alter, the macro's placed wake in a deck of its own; then the slow-growth wake stopped at READY, the mismatch wakes ended at 60 ns, KLU and ngspice's default charge tolerance in the decks where they were measured to move no figure beyond its row's need, and the release bisection in a window deck of its own
      - `/usr/bin/time -v bash .ci/run` on a clean clone, and the README's cost table with each changed bench's figures old and new
-     - 128.5 CPU-minutes in 24.2 minutes, and 175.7 in 28.2 minutes once the placed bench ran, on a machine that ran every bench about 30 % slower, against 169.7 before; over the 120 allowed, listed as ci_budget (README, section 4)
+     - 97.0 CPU-minutes in 14.9 minutes on 8 cores, longest run 186 s (release, slow), within the 120 CPU-minutes and 6 minutes allowed, with every changed bench's figures before and after in the README, section 4; 128.5 and 175.7 CPU-minutes in the two runs before, and 169.7 at the finding
    * - 36
      - Active current has 1.8 % of margin at tt
      - medium
@@ -246,8 +246,8 @@ The plan was read against the specification by reviewers with no part in it, in 
      - More retiming stages cannot close the release window
      - medium
      - Retiming on a divided clock or faster flip-flops, after the specification is built
-     - release bench, release_window at slow
-     - 51.91 % at slow since the latch opens the header of the last stage, met, with no stage added (release, slow, schematic)
+     - window bench, release_window at slow
+     - 51.87 % at slow since the latch opens the header of the last stage, met, with no stage added (window, slow, schematic, CI run of the README's results table); 50.90, 49.47 and 52.29 % at the three crossings (`signoff sim bench/crossing.toml window --samples 0`)
    * - 39
      - A short sleep skips the duty loop's precharge, and CLK runs at 12 to 30 % for dozens of cycles
      - high

@@ -18,12 +18,12 @@ rantank is a 2.4 GHz LC oscillator hard macro on SKY130 (sky130A, 1.8 V devices)
 
 ## 1 Results
 
-The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone with an empty HOME (`bash .ci/run`, on the commit that added the placed_phase row, after the last stage of the clock path became the gate), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. No row is judged on an extracted layout or on the model yet, because neither exists.
+The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone with an empty HOME (`bash .ci/run`, on the commit that made the benches cheaper, section 4), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. No row is judged on an extracted layout or on the model yet, because neither exists.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| freq_in_band | 2.400 to 2.4835 GHz | 2.4379 | 2.4389 | 2.4348 | tune | met on the schematic |
-| tune_step | at most 83.5 MHz | 32.9 | 37.9 | 29.7 | tune | met on the schematic |
+| freq_in_band | 2.400 to 2.4835 GHz | 2.4368 | 2.4378 | 2.4337 | tune | met on the schematic |
+| tune_step | at most 83.5 MHz | 32.5 | 38.0 | 29.3 | tune | met on the schematic |
 | wake_time | at most 120 ns | 23.0 | 26.4 | 21.7 | wake | met on the schematic |
 | ready_amplitude | at least 0.5 V | 0.665 | 0.678 | 0.649 | wake | met on the schematic, slow-growth wake |
 | ready_amplitude_mismatch | at least 0.5 V, 10 samples | 1.130 to 1.159 | 1.235 to 1.261 | 1.075 to 1.104 | wake | met on the schematic |
@@ -31,12 +31,12 @@ The table below gives every row of the locked limits and the project's own rows.
 | freq_at_ready (stretch) | at most 0.2 % | 0.135 | 0.020 | 0.202 | wake | missed at fast on the schematic, gates nothing |
 | duty_cycle | 45 to 55 %, 10 samples, every cycle from the release | 50.68 to 53.11 | 50.90 to 53.59 | 51.46 to 53.24 | duty | met on the schematic |
 | active_current | at most 8 mA, tt | 7.35 | | | power | met on the schematic |
-| powerdown_current | at most 2 uA, fast | | | 0.063 | powerdown | met on the schematic |
+| powerdown_current | at most 2 uA, fast | | | 0.064 | powerdown | met on the schematic |
 | main_typical | at most 120 ns, tt | 23.0 | | | macro | met on the schematic |
 | main_corners | at most 120 ns | 23.0 | 26.4 | 21.7 | macro | met on the schematic |
-| release_order | at least 0 ns | 75.7 | 72.5 | 76.9 | macro | met on the schematic |
+| release_order | at least 0 ns | 75.8 | 72.6 | 77.0 | macro | met on the schematic |
 | release_duty | 45 to 55 % | 51.2 | 51.8 | 51.9 | macro | met on the schematic, a wake after an 8 ns sleep included |
-| buffer_stability | at least 45 deg | 86.3 | 84.9 | 87.7 | bufloop | met on the schematic |
+| buffer_stability | at least 45 deg | 86.9 | 84.3 | 87.8 | bufloop | met on the schematic |
 | buffer_startup | at most 120 ns | 68.3 | 41.8 | 16.1 | bufstart | met on the schematic |
 | phase_noise (stretch) | at most -110 dBc/Hz, tt | -120.8 | | | noise | met on the schematic, an estimate from .noise |
 | model_agreement | at most 15 % | not measured | not measured | not measured | model | pending, model not built |
@@ -44,22 +44,22 @@ The table below gives every row of the locked limits and the project's own rows.
 | logic_bench | 0 failures | 0 | | | seq | met (RTL in Icarus) |
 | logic_reset | 0 unknown outputs | 0 | | | seq | met (RTL in Icarus) |
 | flow_violations and slacks | 0 violations, slack at least 0 ns | not measured | | | flow | pending, flow not built |
-| threshold_margin (project) | at most 0.816 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.663 | threshold | met on the schematic |
-| settled_over_threshold (project) | at least 0.916 V, 10 samples | 1.154 to 1.180 | 1.237 to 1.265 | 1.122 to 1.149 | wake | met on the schematic |
-| threshold_floor (project) | at least 0.5 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.663 | threshold | met on the schematic |
-| threshold_hysteresis (project) | at least 20 mV, 10 samples | 65 to 92 | 51 to 78 | 77 to 104 | threshold | met on the schematic |
-| release_sweep (project) | 45 to 55 %, slow | | 51.87 | | release | met on the schematic |
-| release_window (project) | 45 to 55 %, slow | | 51.91 | | release | met on the schematic |
+| threshold_margin (project) | at most 0.816 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.662 | threshold | met on the schematic |
+| settled_over_threshold (project) | at least 0.916 V, 10 samples | 1.154 to 1.181 | 1.238 to 1.266 | 1.122 to 1.149 | wake | met on the schematic |
+| threshold_floor (project) | at least 0.5 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.662 | threshold | met on the schematic |
+| threshold_hysteresis (project) | at least 20 mV, 10 samples | 65 to 92 | 51 to 78 | 76 to 103 | threshold | met on the schematic |
+| release_sweep (project) | 45 to 55 %, slow | | 51.81 | | release | met on the schematic |
+| release_window (project) | 45 to 55 %, slow | | 51.87 | | window | met on the schematic |
 | bank_node_swing (project) | at most 1.98 V | 1.755 | 1.575 | 1.948 | wake | met on the schematic |
 | bank_node_junction (project) | at most 0.1 V over VDD | -0.045 | -0.045 | -0.032 | wake | met on the schematic |
 | wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.8 to 24.2 | 24.3 to 28.4 | 21.2 to 22.4 | wake | met on the schematic |
-| placed_phase (project) | at most 100 ps | 33.6 | 34.1 | 34.4 | placed | met on the schematic |
+| placed_phase (project) | at most 100 ps | 34.1 | 34.3 | 34.5 | placed | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready at fast, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), the CI budget (ci_budget) and the drawn core, which is not in the project yet. The mismatch samples of the threshold and wake benches draw in the order of every device of the macro, so the ranges above differ by a few mV from the earlier runs since the clock path changed, while the nominal figures agree within 0.4 mV.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready at fast, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, which is not in the project yet. The mismatch samples of the threshold and wake benches draw in the order of every device of the macro, so the ranges above differ by a few mV from the earlier runs since the clock path changed, while the nominal figures agree within 0.4 mV.
 
 ### 1.1 Crossings
 
-The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart and release benches at all three. The figures below are from the schematic. The wake and threshold figures of the two hot crossings come from signoff/crossing.toml in the CI run of the table, and those of the cold crossing from `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command. That run was made before the duty loop's OTA tails were doubled, a change inside the buffer, which the threshold bench does not hold and the wake bench holds only as a load on the tank. The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart, release and window figures from `signoff sim bench/crossing.toml bufstart release window --samples 0`, all on the gated last stage of the clock path, with the duty bench opening the gate 85 ns after EN and judging every cycle from the first, and the release and window decks of section 4.
+The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart, release and window benches at all three. The figures below are from the schematic. The wake and threshold figures of the two hot crossings come from signoff/crossing.toml in the CI run of the table, and those of the cold crossing from `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command. That run was made before the duty loop's OTA tails were doubled, a change inside the buffer, which the threshold bench does not hold and the wake bench holds only as a load on the tank. The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart, release and window figures from `signoff sim bench/crossing.toml bufstart release window --samples 0`, all on the gated last stage of the clock path, with the duty bench opening the gate 85 ns after EN and judging every cycle from the first, and the release and window decks of section 4.
 
 | Figure | ff, 1.62 V, 85 C, res and cap low | ff, 1.98 V, 85 C, res and cap high | ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|---|
@@ -85,13 +85,13 @@ The macro bench wakes the whole macro from power-down for 106 ns, puts it to sle
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | EN to READY (ns) | 23.0 | 26.4 | 21.7 |
-| READY to the first CLK edge (ns) | 75.7 | 72.5 | 76.9 |
-| EN to the first CLK edge, later wake (ns) | 109.6 | 110.0 | 109.5 |
-| EN to the first CLK edge, READY 34 ps after a REFCLK rise (ns) | 118.2 | 121.5 | 116.9 |
-| Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1270 | 1015 | 1510 |
+| READY to the first CLK edge (ns) | 75.8 | 72.6 | 77.0 |
+| EN to the first CLK edge, later wake (ns) | 109.7 | 110.1 | 109.6 |
+| EN to the first CLK edge, READY 34 ps after a REFCLK rise (ns) | 117.9 | 121.6 | 117.0 |
+| Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1271 | 1016 | 1511 |
 | Worst duty of the first eight CLK cycles (%) | 51.2 | 51.8 | 51.9 |
 
-READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.5 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.87 % and the bisected phase gives 51.91 % (release bench, slow, schematic). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
+READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.6 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.81 % and the bisected phase gives 51.87 % (release and window benches, slow, schematic, CI run of the table). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
 
 ### 1.3 Tuning
 
@@ -100,10 +100,10 @@ The tune bench wakes the macro once for each of the 16 bank codes and measures t
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Code nearest the band centre | 7 | 7 | 7 |
-| Its frequency (GHz) | 2.4379 | 2.4389 | 2.4348 |
-| Codes in band | 3 | 3 | 3 |
-| Range, code 15 to code 0 (GHz) | 2.241 to 2.649 | 2.224 to 2.679 | 2.256 to 2.623 |
-| Largest step (MHz) | 32.9 | 37.9 | 29.7 |
+| Its frequency (GHz) | 2.4368 | 2.4378 | 2.4337 |
+| Codes in band | 3 | 3 | 4 |
+| Range, code 15 to code 0 (GHz) | 2.240 to 2.648 | 2.223 to 2.677 | 2.255 to 2.621 |
+| Largest step (MHz) | 32.5 | 38.0 | 29.3 |
 
 ### 1.4 READY threshold
 
@@ -120,7 +120,7 @@ CK from the buffer runs through three inverters that switch whenever EN is high,
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Duty from the first released cycle, ten samples (%) | 50.68 to 53.11 | 50.90 to 53.59 | 51.46 to 53.24 |
-| Phase margin (deg) | 86.3 | 84.9 | 87.7 |
+| Phase margin (deg) | 86.9 | 84.3 | 87.8 |
 | EN to bias within 10 mV (ns) | 68.3 | 41.8 | 16.1 |
 
 On the clock gate that drove CLK through a NAND and three inverters, with a four-stage replica outside the loop, the same duty bench gave 41.26 to 55.91 % at slow (rantank design failures, section 1.34).
@@ -135,7 +135,7 @@ The powerdown bench wakes the macro once, holds EN low for 1.2 us with REFCLK ru
 
 | EN cells | Bias | Core | Detector | Comparator | Buffer | Load replica | Clock gate | Sequencer and and2 | IREF pin | Total |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.35 | 0.26 | 40.1 | 0.15 | 1.41 | 7.40 | 5.49 | 0.70 | 6.49 | 1.01 | 63.4 |
+| 0.35 | 0.26 | 40.1 | 0.15 | 1.40 | 7.40 | 5.49 | 0.70 | 6.80 | 1.01 | 63.7 |
 
 ## 2 Use
 
@@ -167,27 +167,55 @@ The views are kept one folder each, as listed below.
 
 ## 4 Cost of CI
 
-Two runs of `/usr/bin/time -v bash .ci/run` were made on clean clones with an empty HOME, on 8 cores. The first, before the placed bench had a row and so before CI ran it, took 24.2 minutes and 128.5 CPU-minutes (7658 s user, 54 s system). The second, on the commit of the table, took 28.2 minutes and 175.7 CPU-minutes (10470 s user, 72 s system), although the benches it shares with the first run are unchanged, because every run of it took about 30 % longer on the same circuit (tune 188 to 200 s against 148 to 149 s, duty 42 to 68 s against 34 to 51 s). The earlier CI run cost 169.7 CPU-minutes and 28.5 minutes. The budget of 120 CPU-minutes for the schematic benches is therefore not met, and the powerdown run of the second CI run took 455 s, over 6 minutes, while it took 324 s in the first. Both are listed in signoff/pending as ci_budget. On two cores the second run would take about 90 minutes, within the 2 hours of CI. The table below gives each bench's runs and time per run in both CI runs, each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of the second run.
+`/usr/bin/time -v bash .ci/run` on a clean clone of the commit that made the benches cheaper, with an empty HOME, on 8 cores, exited 0 in 14.9 minutes and cost 97.0 CPU-minutes (5773.7 s user, 47.5 s system), within the 120 CPU-minutes allowed for the schematic benches. Its longest run was the release sweep at slow, 186 s, within the 6 minutes a run may take. On two cores the same work would take about 50 minutes. The earlier runs of the same command cost 169.7 CPU-minutes (28.5 minutes), then 128.5 (24.2 minutes) without the placed bench and 175.7 (28.2 minutes) with it, on a machine that ran every bench about 30 % slower than the run before on the same circuit; a run that much slower than this one would cost about 126 CPU-minutes, and its longest run would take about 240 s. The table gives each bench's runs, the time of each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of this run and of the second earlier run.
 
-| Configuration | Bench | Runs | Time per run, first run (s) | Time per run, second run (s) | CPU, second run (min) | CPU, earlier CI run (min) |
-|---|---|---|---|---|---|---|
-| rantank | tune | 3 | 148 to 149 | 188 to 200 | 9.7 | 11.7 |
-| rantank | wake | 33 | 23 to 232 | 30 to 296 | 32.5 | 30.1 |
-| rantank | threshold | 30 | 27 to 39 | 32 to 45 | 19.2 | 23.2 |
-| rantank | macro | 3 | 168 to 229 | 269 to 308 | 14.5 | 24.7 |
-| rantank | placed | 3 | not run | 233 to 264 | 12.6 | in macro |
-| rantank | power | 1 | 189 | 296 | 4.9 | 3.3 |
-| rantank | powerdown | 1 | 324 | 455 | 7.6 | 4.4 |
-| rantank | release | 1 | 307 | 340 | 5.7 | 7.8 |
-| rantank | duty | 30 | 34 to 51 | 42 to 68 | 25.8 | 17.2 |
-| rantank | bufstart | 3 | 36 to 38 | 53 to 58 | 2.7 | 2.7 |
-| rantank | bufloop | 3 | 126 to 131 | 186 to 193 | 9.5 | 27.2 |
-| rantank | noise | 1 | 41 | 52 | 0.9 | 0.8 |
-| rantank | seq | 1 | under 1 | under 1 | 0 | 0 |
-| rantank_crossing | wake | 22 | 27 to 284 | 23 to 233 | 16.5 | 17.5 |
-| rantank_crossing | threshold | 22 | 32 to 48 | 28 to 39 | 12.0 | 16.6 |
+| Configuration | Bench | Runs | Time per run (s) | CPU, this run (min) | CPU, earlier run (min) |
+|---|---|---|---|---|---|
+| rantank | tune | 3 | 125 to 127 | 6.3 | 9.7 |
+| rantank | wake | 33 | 17 to 119 | 15.2 | 32.5 |
+| rantank | threshold | 30 | 23 to 36 | 13.4 | 19.2 |
+| rantank | macro | 3 | 85 to 100 | 4.6 | 14.5 |
+| rantank | placed | 3 | 79 to 89 | 4.2 | 12.6 |
+| rantank | power | 1 | 66 | 1.1 | 4.9 |
+| rantank | powerdown | 1 | 169 | 2.8 | 7.6 |
+| rantank | release | 1 | 186 | 3.1 | 5.7 (with the bisection) |
+| rantank | window | 1 | 158 | 2.6 | in release |
+| rantank | duty | 30 | 33 to 40 | 17.9 | 25.8 |
+| rantank | bufstart | 3 | 40 to 48 | 2.2 | 2.7 |
+| rantank | bufloop | 3 | 103 to 111 | 5.4 | 9.5 |
+| rantank | noise | 1 | 49 | 0.8 | 0.9 |
+| rantank | seq | 1 | 1 | 0 | 0 |
+| rantank_crossing | wake | 22 | 15 to 140 | 9.1 | 16.5 |
+| rantank_crossing | threshold | 22 | 20 to 23 | 8.0 | 12.0 |
+| | all benches | 159 | | 96.9 | 175.7 (whole run) |
 
-The cheaper benches were checked against their old figures on the same circuit before the clock path changed, as the table below gives (`signoff sim signoff/rantank.toml BENCH --corner CORNER --samples 0`, schematic). A 10 ps maximum step was taken where it moved no figure by more than a small share of its row's room. The duty and macro benches changed their conditions on purpose (the gate opened as the sequencer opens it, and 8 ns sleeps), so their old figures do not compare.
+Five changes made the benches cheaper, each measured on one bench against its own figures before it was taken (rantank design failures, section 1.35). The slow-growth wake stops once READY has risen, since nothing after READY is measured. The wake bench's mismatch runs, which feed only the amplitude and bank-node rows, end their free wake at 60 ns instead of 80 ns. The threshold, power, powerdown, release and window decks solve with KLU. The tune, macro, placed, power, powerdown, release, window and bufloop decks take ngspice's default charge tolerance of 1e-14 C in place of the configuration's 1e-16 C; the wake, duty, bufstart and threshold decks keep 1e-16 C, because there it moved a figure by more than its row needs or gained no time. The release bench's bisection is now the window bench, on the same circuit file. No row, corner, sample count or limit changed. The table gives each changed bench's figures before and after, at tt and slow, from `signoff sim signoff/rantank.toml BENCH --corner CORNER --samples 0` (or `--samples 10` for a mismatch range) on the schematic, before on the commit before the change and after on the commit of this run; power is judged at tt, powerdown at fast and release and window at slow only.
+
+| Bench and figure | Before, tt | After, tt | Before, slow | After, slow | Difference against what the row needs |
+|---|---|---|---|---|---|
+| wake, amp_at_ready_v, slow-growth wake | 0.66482 | 0.66482 | 0.677709 | 0.677709 | none; the run is the same up to READY |
+| wake, least amp_settled_v of ten samples | 1.15438 | 1.15447 | 1.23705 | 1.23829 | 1.2 mV at most, against 0.2 V of room |
+| wake, highest bank_node_peak_v of ten samples | 1.7561 | 1.7582 | 1.5761 | 1.5772 | 2.1 mV higher at most, the safe side; 28 mV of room at fast |
+| threshold, v_rise_v (KLU) | 0.651110 | 0.651119 | 0.65552 | 0.65553 | 0.01 mV, against 1 mV |
+| threshold, hysteresis_v (KLU) | 0.076536 | 0.076549 | 0.062401 | 0.062301 | 0.1 mV, against a few mV |
+| tune, f_best_ghz | 2.43807 | 2.43678 | 2.4394 | 2.4378 | 1.3 to 1.6 MHz lower, against 34 MHz of room at fast |
+| tune, step_max_mhz | 32.87 | 32.46 | 37.93 | 37.96 | 0.4 MHz, against 45 MHz of room |
+| bufloop, phase_margin_deg | 86.28 | 86.85 | 84.89 | 84.28 | 0.6 deg, against 2 deg |
+| macro, t_ready_ns | 23.001 | 23.002 | 26.408 | 26.407 | 0.001 ns |
+| macro, release_lag_ns | 75.70 | 75.81 | 72.546 | 72.632 | 0.1 ns, against 72 ns of room |
+| macro, release_duty_pct | 51.217 | 51.205 | 51.785 | 51.791 | 0.012 %, against 0.1 % |
+| placed, ready_after_refclk_ps | 33.586 | 34.062 | 34.128 | 34.299 | 0.5 ps, against 66 ps of room |
+| placed, t_clk_worst_ns | 118.18 | 117.90 | 121.49 | 121.60 | 0.3 ns, no limit |
+| power, idd_active_ma | 7.34886 | 7.34859 | | | 0.0003 mA, against 0.65 mA of room |
+| powerdown, idd_pd_ua (fast) | 0.063393 | 0.063707 | | | 0.3 nA, against 1.9 uA of room |
+| release, duty_worst_pct | | | 51.8725 | 51.8057 | 0.07 % lower, against 0.1 % |
+| release bisection, then window, window_duty_pct | | | 51.9127 | 51.8655 | a metastable bound, no fixed figure |
+
+The figures of the changed benches in the results table are those after. The duty bench was run with the default charge tolerance too and took about a fifth less time, but its widest sample at slow then read 0.10 % low against a run with reltol at 1e-4, toward passing, so it keeps 1e-16 C.
+
+### 4.1 First round
+
+The cheaper benches of the first round were checked against their old figures on the same circuit before the clock path changed, as the table below gives (`signoff sim signoff/rantank.toml BENCH --corner CORNER --samples 0`, schematic). A 10 ps maximum step was taken where it moved no figure by more than a small share of its row's room. The duty and macro benches changed their conditions on purpose (the gate opened as the sequencer opens it, and 8 ns sleeps), so their old figures do not compare.
 
 | Bench and figure | Old tt | New tt | Old slow | New slow | Row needs |
 |---|---|---|---|---|---|
