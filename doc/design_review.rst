@@ -161,7 +161,7 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 24
      - The threshold's level shift follows the sheet resistance, 0.488 V nominal at ss, 1.62 V, -40 C, low resistor corner
      - high
-     - Level shift replaced by a divider of 14 like res_high_po units from the switched supply to the replica output; sinks sized for the weak corner; followers 16/0.6 and comparator input pair 32/0.5 for matching
+     - Level shift replaced by a divider of like res_high_po units from the switched supply to the replica output (14 units with the tap at 2/14, then 16 at 2/16 for finding 37); sinks sized for the weak corner; followers 16/0.6 and comparator input pair 32/0.5 for matching
      - threshold bench with ten samples at every corner and at the three crossings
      - rising threshold 0.640 to 0.693 V at the low resistor crossing; lowest of all runs 0.583 V at ff, 1.62 V, 85 C (make crossing, schematic); 0.617 to 0.671, 0.622 to 0.676 and 0.608 to 0.664 V at tt, slow and fast over ten samples (`signoff run signoff/rantank.toml`, schematic)
    * - 25
@@ -239,9 +239,9 @@ The plan was read against the specification by reviewers with no part in it, in 
    * - 37
      - The high-resistor crossing's threshold row has 23 mV of room, and the unit-capacitor bank used it up
      - high
-     - Room by design, before the drawn core
-     - crossing configuration, threshold, 10 samples
-     - not run yet, the drawn core is listed in signoff/pending
+     - The cause was the comparator's offset draw, which the added capacitor instance reshuffled (rantank design failures, section 1.36); the threshold divider now taps 2 of 16 units, 1/8 in place of 1/7, with the unit-capacitor bank in the schematic
+     - crossing configuration, threshold, 10 samples; `signoff sim bench/crossing.toml wake threshold --samples 10` at the three crossings
+     - highest rising threshold 0.5808 V at the high-resistor crossing, 79 mV under the 0.66 V row; lowest 0.5319 V at the low-supply crossing against the 0.5 V floor; every other crossing row met (threshold and wake, ten samples, schematic)
    * - 38
      - More retiming stages cannot close the release window
      - medium

@@ -130,3 +130,8 @@ Each failure met while designing is kept below with its cause and fix, in the or
    - KLU took 17 % less time on the threshold bench, 12 % on power, 21 % on powerdown and 11 % on release, with figures within 13 uV, 0.00004 mA, 0.000003 uA and the same digits. On duty it took 6 % longer, on wake 2 % and on tune 4 % less, so those keep the default solver (tt, release at slow, schematic).
    - The configuration's charge tolerance of 1e-16 C was set when the macro bench stopped at slow with too small a time step. ngspice's default of 1e-14 C let a bench step farther wherever a node holds little charge. With KLU the macro and placed benches now run through at tt, slow and fast with it in half the time, with t_ready_ns within 0.002 ns, release_duty_pct within 0.01 % and ready_after_refclk_ps within 0.5 ps. It also took 25 % less time on tune (f_best_ghz 1.3 MHz lower), 21 % on bufloop (margin 0.6 deg higher), two thirds on power (0.0003 mA), 46 % on powerdown (0.3 nA higher at fast) and 20 % on release and window (duty 0.07 and 0.01 % lower), so those decks set it back. It is not taken in four benches. In the wake bench it moved f_error_at_ready_pct from 0.135 to 0.120 % at tt, which would decide the stretch row rather than measure it. In the bufstart bench the tt run's bias drifted by 1.01 mV over its last 20 ns and the post script refused it. The threshold bench gained no time with KLU in place. In the duty bench the worst sample at slow read 53.447 % with it, 53.578 % with 1e-16 C and 53.551 % with 1e-16 C and reltol at 1e-4, so the default tolerance was 0.10 % low, toward passing, against 0.03 % high (duty bench, slow, sample 5, schematic).
    - The release bench swept 21 steps and then bisected from the step of the flip, 32 transients in one run. The sweep stays in the release deck, and the bisection is a window deck of its own, which brackets the flip between a delay of 0 and one CK period and bisects to 10 fs in 18 transients. Both include one circuit file. At slow the sweep took 188 s and the bisection 161 s, with duty_worst_pct 51.806 % and window_duty_pct 51.866 % (release and window benches, slow, schematic).
+
+1.36 Room at the high-resistor crossing for the unit-capacitor bank
+   Section 1.27 left the cause of the 23 mV move open. The unit-capacitor bank (7.6 um units with m = 1, 2, 4 and 8, the fixed capacitor as two 13.0 um halves with their plates crossed) was put back into the core on the present schematic, and the threshold bench was run at ff, 1.98 V, 85 C with the high resistor and capacitor corner with ten samples, before and after (`signoff sim signoff/crossing.toml threshold --corner fast_rhigh --samples 10`, schematic). The nominal rising threshold moved from 0.62166 to 0.62132 V, the tank's common mode from 1.4668 to 1.4680 V and the settled amplitude of the threshold bench's wake from 0.8025 to 0.7930 V, because the units' edges add capacitance and the frequency fell by 0.2 %. In each sample the wake's amplitude moved by the same 9 to 10 mV, so the core's own mismatch draws were the same, but the comparator's rising trip point moved from sample to sample by up to 12 mV (sample 9: 22.87 mV before, 10.63 mV after; sample 5: 21.32 and 11.41 mV), and the rising threshold with it, at about 2.7 mV of amplitude per mV of trip point. The mismatch run draws device by device in netlist order, so the added capacitor instance gave the detector and the comparator, which come after the core, other draws. The highest of the ten samples therefore moved from 0.6407 to 0.6336 V on this schematic, where the earlier one moved from 0.637 to 0.660 V; the 23 mV were a different draw of the comparator's offset, and the room that a draw of ten takes from the nominal threshold at that crossing is about 20 to 40 mV.
+
+   The room is now made by the divider: vref = vrep + (vdd - vrep) / 8 with two units under the tap and fourteen above, where it was 2 under twelve, the hold-side copy of the divider gained the same two units so that both followers carry the same current, and the divider's compensation capacitor went from 7 to 6.5 um so that its ratio still matches. With the unit-capacitor bank and the new divider, the highest rising threshold over ten samples is 0.5808 V at the high-resistor crossing, 79 mV under the row's 0.66 V, and the lowest at the low-supply crossing is 0.5319 V against the 0.5 V floor (`signoff sim signoff/crossing.toml threshold wake`, schematic). The nominal threshold at both hot crossings fell by 53 mV, to 0.5647 and 0.5689 V, so the threshold hardly follows the supply there; what is left between the two rows is the comparator's offset over the samples, 3 to 18 mV of trip point. The frequency at READY now differs from its settled value by 0.224 % at fast, against 0.202 %, because READY rises earlier in the growth (stretch row freq_at_ready, listed).

@@ -49,10 +49,14 @@ C {lab_pin.sym} 120.0 1010.0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120.0 1040.0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {matches XMP1} 260 1030 0 0 0.25 0.25 {}
 T {fixed tank capacitor} 0 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CF model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=CFA model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100.0 1290.0 0 0 {name=l21 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 100.0 1350.0 0 0 {name=l22 sig_type=std_logic lab=tn}
-T {band centre between codes 7 and 8 at tt} 260 1310 0 0 0.25 0.25 {}
+T {half of the fixed capacitor, top plate on tp; band centre near code 7} 260 1310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1420 0 0 {name=CFB model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100.0 1390.0 0 0 {name=l290 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 100.0 1450.0 0 0 {name=l291 sig_type=std_logic lab=tp}
+T {other half crossed, top plate on tn, so each tank node sees one top and one bottom plate} 260 1410 0 0 0.25 0.25 {}
 T {bank bit 0} 0 1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1600 0 0 {name=C0P model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100.0 1570.0 0 0 {name=l23 sig_type=std_logic lab=tp}
@@ -101,11 +105,11 @@ C {lab_pin.sym} 120.0 2880.0 0 0 {name=l49 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 200.0 2880.0 0 1 {name=l50 sig_type=std_logic lab=g0}
 T {drives the switch gate} 260 2870 0 0 0.25 0.25 {}
 T {bank bit 1} 900 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 160 0 0 {name=C1P model=cap_mim_m3_1 W=7.6 L=15.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 160 0 0 {name=C1P model=cap_mim_m3_1 W=7.6 L=7.6 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1000.0 130.0 0 0 {name=l51 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1000.0 190.0 0 0 {name=l52 sig_type=std_logic lab=b1p}
-T {twice bit 0} 1160 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=C1N model=cap_mim_m3_1 W=7.6 L=15.2 MF=1 spiceprefix=X}
+T {two unit capacitors of bit 0, for a common-centroid array} 1160 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=C1N model=cap_mim_m3_1 W=7.6 L=7.6 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1000.0 290.0 0 0 {name=l53 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1000.0 350.0 0 0 {name=l54 sig_type=std_logic lab=b1n}
 T {matches XC1P} 1160 310 0 0 0.25 0.25 {}
@@ -148,11 +152,11 @@ C {lab_pin.sym} 1020.0 1440.0 0 0 {name=l77 sig_type=std_logic lab=c1b}
 C {lab_pin.sym} 1100.0 1440.0 0 1 {name=l78 sig_type=std_logic lab=g1}
 T {drives the switch gate} 1160 1430 0 0 0.25 0.25 {}
 T {bank bit 2} 900 1620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1720 0 0 {name=C2P model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1720 0 0 {name=C2P model=cap_mim_m3_1 W=7.6 L=7.6 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000.0 1690.0 0 0 {name=l79 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1000.0 1750.0 0 0 {name=l80 sig_type=std_logic lab=b2p}
-T {four times bit 0} 1160 1710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1880 0 0 {name=C2N model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
+T {four unit capacitors} 1160 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1880 0 0 {name=C2N model=cap_mim_m3_1 W=7.6 L=7.6 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000.0 1850.0 0 0 {name=l81 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1000.0 1910.0 0 0 {name=l82 sig_type=std_logic lab=b2n}
 T {matches XC2P} 1160 1870 0 0 0.25 0.25 {}
@@ -195,11 +199,11 @@ C {lab_pin.sym} 1020.0 3000.0 0 0 {name=l105 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 1100.0 3000.0 0 1 {name=l106 sig_type=std_logic lab=g2}
 T {drives the switch gate} 1160 2990 0 0 0.25 0.25 {}
 T {bank bit 3} 1800 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=C3P model=cap_mim_m3_1 W=15.2 L=30.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=C3P model=cap_mim_m3_1 W=7.6 L=7.6 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1900.0 130.0 0 0 {name=l107 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1900.0 190.0 0 0 {name=l108 sig_type=std_logic lab=b3p}
-T {eight times bit 0} 2060 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=C3N model=cap_mim_m3_1 W=15.2 L=30.4 MF=1 spiceprefix=X}
+T {eight unit capacitors} 2060 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=C3N model=cap_mim_m3_1 W=7.6 L=7.6 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1900.0 290.0 0 0 {name=l109 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1900.0 350.0 0 0 {name=l110 sig_type=std_logic lab=b3n}
 T {matches XC3P} 2060 310 0 0 0.25 0.25 {}

@@ -62,7 +62,7 @@ T {40 uA nominal, about 25 uA at ss and -40 C} 260 1390 0 0 0.25 0.25 {}
 T {the 1 um fingers copy the 10 um bias diode poorly, so the sink is sized for the weak corner} 260 1420 0 0 0.25 0.25 {}
 T {hold-side load} 0 1580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1680 0 0 {name=RH1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100.0 1650.0 0 0 {name=l29 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 100.0 1650.0 0 0 {name=l29 sig_type=std_logic lab=h0b}
 C {lab_pin.sym} 100.0 1710.0 0 0 {name=l30 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 80.0 1680.0 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {copy of the threshold divider, so both followers carry the same current} 260 1670 0 0 0.25 0.25 {}
@@ -170,9 +170,9 @@ C {lab_pin.sym} 1020.0 670.0 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020.0 640.0 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {same sink as XMB} 1160 630 0 0 0.25 0.25 {}
 T {threshold divider} 900 820 0 0 0.4 0.4 {}
-T {A ratio of like units sets vref = vrep + (vdd - vrep) / 7, so the threshold does not follow the resistor corner.} 900 860 0 0 0.25 0.25 {}
+T {A ratio of like units sets vref = vrep + (vdd - vrep) / 8, so the threshold does not follow the resistor corner; 1/8 rather than 1/7 keeps the rising threshold 50 mV under its limit at the high-supply crossing.} 900 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 960 0 0 {name=RT1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000.0 930.0 0 0 {name=l93 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 1000.0 930.0 0 0 {name=l93 sig_type=std_logic lab=r0b}
 C {lab_pin.sym} 1000.0 990.0 0 0 {name=l94 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 980.0 960.0 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {20 um unit, about 10 kohm} 1160 950 0 0 0.25 0.25 {}
@@ -230,7 +230,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 2280 0 0 {name=RT12 W=0.69 L=20 model=res_
 C {lab_pin.sym} 1000.0 2250.0 0 0 {name=l126 sig_type=std_logic lab=r11}
 C {lab_pin.sym} 1000.0 2310.0 0 0 {name=l127 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 980.0 2280.0 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {tap, twelve units above} 1160 2270 0 0 0.25 0.25 {}
+T {tap, fourteen units above} 1160 2270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2400 0 0 {name=RT13 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000.0 2370.0 0 0 {name=l129 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1000.0 2430.0 0 0 {name=l130 sig_type=std_logic lab=r13}
@@ -242,11 +242,31 @@ C {lab_pin.sym} 1000.0 2550.0 0 0 {name=l133 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 980.0 2520.0 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {same unit} 1160 2510 0 0 0.25 0.25 {}
 T {divider compensation} 1800 60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CT model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900.0 130.0 0 0 {name=l135 sig_type=std_logic lab=dsup}
 C {lab_pin.sym} 1900.0 190.0 0 0 {name=l136 sig_type=std_logic lab=vref}
-T {about 0.1 pF, one sixth of XCB and the comparator's input} 2060 150 0 0 0.25 0.25 {}
+T {about 0.09 pF, one seventh of XCB and the comparator's input} 2060 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=CB model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900.0 290.0 0 0 {name=l137 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1900.0 350.0 0 0 {name=l138 sig_type=std_logic lab=vrep}
 T {about 0.45 pF, so vref keeps its ratio while vrep and dsup jump at release} 2060 310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2640 0 0 {name=RT15 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000.0 2610.0 0 0 {name=l300 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 1000.0 2670.0 0 0 {name=l301 sig_type=std_logic lab=r0a}
+C {lab_pin.sym} 980.0 2640.0 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {same unit, top of the divider} 1160 2630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2760 0 0 {name=RT16 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000.0 2730.0 0 0 {name=l303 sig_type=std_logic lab=r0a}
+C {lab_pin.sym} 1000.0 2790.0 0 0 {name=l304 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 980.0 2760.0 0 0 {name=l305 sig_type=std_logic lab=vss}
+T {same unit, into XRT1} 1160 2750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 100 3360 0 0 {name=RH15 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100.0 3330.0 0 0 {name=l306 sig_type=std_logic lab=dsup}
+C {lab_pin.sym} 100.0 3390.0 0 0 {name=l307 sig_type=std_logic lab=h0a}
+C {lab_pin.sym} 80.0 3360.0 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {same unit, top of the hold-side copy} 260 3350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 100 3480 0 0 {name=RH16 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100.0 3450.0 0 0 {name=l309 sig_type=std_logic lab=h0a}
+C {lab_pin.sym} 100.0 3510.0 0 0 {name=l310 sig_type=std_logic lab=h0b}
+C {lab_pin.sym} 80.0 3480.0 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {same unit, into XRH1} 260 3470 0 0 0.25 0.25 {}

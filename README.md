@@ -59,24 +59,24 @@ Every row that is not met, and every part that is not built yet, is listed with 
 
 ### 1.1 Crossings
 
-The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart, release and window benches at all three. The figures below are from the schematic. The wake and threshold figures of the two hot crossings come from signoff/crossing.toml in the CI run of the table, and those of the cold crossing from `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command. That run was made before the duty loop's OTA tails were doubled, a change inside the buffer, which the threshold bench does not hold and the wake bench holds only as a load on the tank. The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart, release and window figures from `signoff sim bench/crossing.toml bufstart release window --samples 0`, all on the gated last stage of the clock path, with the duty bench opening the gate 85 ns after EN and judging every cycle from the first, and the release and window decks of section 4.
+The locked corners pair each resistor corner with the temperature that hides it, so every block's shortest bench also runs at three crossings. Two of them are judged in CI by signoff/crossing.toml, on the wake and threshold rows, and `make crossing` runs the wake, threshold, duty, bufstart, release and window benches at all three. The figures below are from the schematic. The wake and threshold figures come from `signoff sim bench/crossing.toml wake threshold --samples 10`, the wake and threshold part of `make crossing`, with ten samples where a row has them and the nominal figures from the nominal run of the same command, on the unit-capacitor bank and the divider at 1/8 (section 1.4). The duty figures come from `signoff sim bench/crossing.toml duty --samples 10`, and the bufstart, release and window figures from `signoff sim bench/crossing.toml bufstart release window --samples 0`, all on the gated last stage of the clock path, with the duty bench opening the gate 85 ns after EN and judging every cycle from the first, and the release and window decks of section 4.
 
 | Figure | ff, 1.62 V, 85 C, res and cap low | ff, 1.98 V, 85 C, res and cap high | ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|---|
-| EN to READY, ten samples (ns) | 20.99 to 22.56 | 27.93 to 29.84 | 23.96 to 27.99 |
-| Amplitude at READY, slow-growth wake, nominal (V) | 0.627 | 0.653 | 0.683 |
-| Settled amplitude, ten samples (V) | 1.067 to 1.092 | 0.787 to 0.810 | 1.492 to 1.514 |
-| Peak of an off bank bit's inner node, nominal (V) | 1.588 | 1.850 | 1.642 |
-| Rising threshold, ten samples (V) | 0.600 to 0.638 | 0.605 to 0.641 | 0.649 to 0.689 |
-| Hysteresis, ten samples (mV) | 67 to 94 | 77 to 104 | 52 to 68 |
-| Tank common mode taken by the threshold bench (V) | 1.061 | 1.466 | 0.888 |
+| EN to READY, ten samples (ns) | 20.68 to 22.36 | 24.73 to 27.79 | 23.72 to 28.06 |
+| Amplitude at READY, slow-growth wake, nominal (V) | 0.576 | 0.597 | 0.626 |
+| Settled amplitude, ten samples (V) | 1.066 to 1.091 | 0.778 to 0.800 | 1.489 to 1.510 |
+| Peak of an off bank bit's inner node, nominal (V) | 1.588 | 1.847 | 1.641 |
+| Rising threshold, ten samples (V) | 0.532 to 0.577 | 0.537 to 0.581 | 0.576 to 0.623 |
+| Hysteresis, ten samples (mV) | 66 to 95 | 76 to 106 | 49 to 78 |
+| Tank common mode taken by the threshold bench (V) | 1.061 | 1.468 | 0.888 |
 | Split of the 0.1 V margin (V) | 0.866 | 0.71 | 0.866 |
 | Duty cycle, every cycle from the release, ten samples (%) | 49.17 to 52.34 | 49.01 to 51.80 | 51.27 to 54.18 |
 | EN to buffer bias within 10 mV, nominal (ns) | 15.1 | 18.2 | 32.1 |
 | Worst first-eight-cycle duty over the gate_en sweep, nominal (%) | 50.91 | 49.47 | 52.25 |
 | Worst first-eight-cycle duty at the bisected gate_en phase, nominal (%) | 50.90 | 49.47 | 52.29 |
 
-The duty, buffer start-up and release figures of this table were rerun at the crossings after the last stage became the gate; on the clock gate before it they read 50.15 to 52.46 % (duty, judged from 70 to 80 ns with the gate open from EN), 17.7 to 33.9 ns and 45.95 to 50.94 %. At the cold crossing the duty's widest sample reads 54.18 %, 0.82 % inside the row. The high resistor crossing has the tank with the most loss, so its split is lower. At ss, 1.62 V, -40 C with the low resistor corner the off bank bit's inner node, which follows its tank node, peaks 22 mV above the 1.62 V supply, within the 0.1 V that the junction row allows. The duty, buffer start-up and release figures are met at all three crossings. Before the OTA tails were doubled, the duty loop fell into a limit cycle of about 7 ns at the cold crossing when the release bench drove it with 0.25 V on each tank node, and that bench gave no figure there (rantank design failures, section 1.25).
+The duty, buffer start-up and release figures of this table were rerun at the crossings after the last stage became the gate; on the clock gate before it they read 50.15 to 52.46 % (duty, judged from 70 to 80 ns with the gate open from EN), 17.7 to 33.9 ns and 45.95 to 50.94 %. At the cold crossing the duty's widest sample reads 54.18 %, 0.82 % inside the row. The duty and buffer start-up crossings were run on the single-plate bank, before the unit capacitors lowered the frequency by 0.2 %, and have not been rerun since; the release and window benches drive the buffer from a source and hold no bank. The high resistor crossing has the tank with the most loss, so its split is lower. At ss, 1.62 V, -40 C with the low resistor corner the off bank bit's inner node, which follows its tank node, peaks 21 mV above the 1.62 V supply, within the 0.1 V that the junction row allows. The duty, buffer start-up and release figures are met at all three crossings. Before the OTA tails were doubled, the duty loop fell into a limit cycle of about 7 ns at the cold crossing when the release bench drove it with 0.25 V on each tank node, and that bench gave no figure there (rantank design failures, section 1.25).
 
 ### 1.2 Wake and release
 
@@ -95,7 +95,7 @@ READY to the first CLK edge is set by the sequencer, which opens the gate two to
 
 ### 1.3 Tuning
 
-The tune bench wakes the macro once for each of the 16 bank codes and measures the frequency over 12 periods once the amplitude has settled. The fixed MIM is 18.4 x 18.4 um, so that code 7 stays nearest the band centre (2.44175 GHz) with the 6.0 mA tail. The figures are from the tune bench of the CI run, on the schematic.
+The tune bench wakes the macro once for each of the 16 bank codes and measures the frequency over 12 periods once the amplitude has settled. The bank is built of 7.6 x 7.6 um unit MIMs (1, 2, 4 and 8 units a bit on each side) and the fixed capacitor of two 13.0 x 13.0 um halves with their plates crossed, so that the drawn core can place them on a common centroid; code 7 stays nearest the band centre (2.44175 GHz) with the 6.0 mA tail. The units' edges lowered every code's frequency by about 0.2 % against the single-plate bank, which the fixed capacitor has not been trimmed for, since the drawn core's wiring will move the band again. The figures are from the tune bench of the CI run, on the schematic.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -107,7 +107,7 @@ The tune bench wakes the macro once for each of the 16 bank codes and measures t
 
 ### 1.4 READY threshold
 
-READY rises when the hold node of the peak detector exceeds vref, a tap of 14 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 7. The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input (13.99 and -13.92 mV at tt, `signoff sim signoff/rantank.toml threshold --corner tt --samples 0`, schematic) and 51 to 104 mV of amplitude over the ten samples of every corner (same CI run as the table).
+READY rises when the hold node of the peak detector exceeds vref, a tap of 16 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 8. The ratio was 1/7 until the unit-capacitor bank went in; 1/8 lowers the rising threshold by 53 mV at both hot crossings and leaves 79 mV between the highest of ten samples and the 0.66 V row at the high-resistor crossing (rantank design failures, section 1.36). The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input (13.99 and -13.92 mV at tt, `signoff sim signoff/rantank.toml threshold --corner tt --samples 0`, schematic) and 51 to 104 mV of amplitude over the ten samples of every corner (same CI run as the table).
 
 The threshold bench first wakes the oscillator at the same corner and takes the tank's running common mode from it. It then ramps a differential offset on TP and TN slowly both ways to find the comparator's static trip points, and holds the LO at a ladder of amplitudes to find the detector's output. Each trip point is mapped to an amplitude through that ladder. The figures are in the results table and in section 1.1, and the split of the 0.1 V margin is explained in section 3 of the rantank design review.
 
