@@ -5,18 +5,27 @@ CELLS   := rantank_bias rantank_core rantank_detector rantank_comparator \
            rantank_buffer rantank_buffer_load rantank_clkgate
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 SPIRAL  := build/rantank_spiral.spice
+LAYOUT  := build/gds/rantank_core.gds
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all build test wake macro crossing clean
 
 all: build macro
 
-build: $(NETLIST) $(SPIRAL) seq
+build: $(NETLIST) $(SPIRAL) seq $(LAYOUT)
 
 # xschem needs its folder under HOME
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# Magic runs in a fresh folder: a stale .mag of a generated cell stops gds write
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< > magic.log 2>&1
 	@test -s $@
 
 # spiral pi model

@@ -1,0 +1,428 @@
+# ----------------------------------------------------------------------------
+# rantank_core.tcl                      Layout of the complementary LC core
+# ----------------------------------------------------------------------------
+# Devices come from the kit's generators; wires are straight rectangles. Each
+# device row gets a channel below it: its terminals drop on metal3 stubs to
+# one metal4 track per net, and metal5 columns join a net's tracks.
+
+drc off
+snap internal
+cellname rename (UNNAMED) rantank_core
+load rantank_core
+set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+
+proc u {x} { return [expr {round($x * 200)}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc via {layer x y {size 0.4}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------- channels
+# stubs($net) holds x and top y of each metal3 stub of the current row
+
+set stubs [dict create]
+set columns [dict create]
+proc stub {net x y} {
+    global stubs
+    dict lappend stubs $net [list $x $y]
+}
+
+# via1 on a metal1 point, metal2 pad, via2 0.5 um off, stub down from there
+proc drop {net x y {dx 0} {dy -0.5}} {
+    via via1 $x $y 0.26
+    rect metal2 [expr {min($x, $x + $dx) - 0.2}] [expr {min($y, $y + $dy) - 0.2}] \
+        [expr {max($x, $x + $dx) + 0.2}] [expr {max($y, $y + $dy) + 0.2}]
+    via via2 [expr {$x + $dx}] [expr {$y + $dy}]
+    stub $net [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# tracks from top; a net with a column gets via4 there
+proc channel {top nets} {
+    global stubs columns
+    set y [expr {$top - 1.2}]
+    foreach net $nets {
+        set xs {}
+        if {[dict exists $stubs $net]} {
+            foreach s [dict get $stubs $net] {
+                lassign $s x ys
+                rect metal3 [expr {$x - 0.2}] $ys [expr {$x + 0.2}] [expr {$y - 0.2}]
+                via via3 $x $y
+                lappend xs $x
+            }
+        }
+        if {[dict exists $columns $net]} {
+            set cx [dict get $columns $net]
+            via via4 $cx $y 1.6
+            lappend xs $cx
+        }
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.9}] [expr {$y - 0.9}] [expr {[tcl::mathfunc::max {*}$xs] + 0.9}] [expr {$y + 0.9}]
+        dict lappend ::tracks $net $y
+        dict lappend ::track_left $net [expr {[tcl::mathfunc::min {*}$xs] - 0.9}]
+        set y [expr {$y - 2.4}]
+    }
+    set stubs [dict create]
+    return [expr {$y + 1.2}]
+}
+set tracks [dict create]
+set track_left [dict create]
+
+# ---------------------------------------------------------------- devices
+# A kit MOS centred at cx cy. S/D stripes alternate source (even) and drain
+# (odd) at the generator's pitch; the gates are joined by a metal1 bar over their
+# top contacts (and bottom ones where the generator alternates them at
+# L = 0.15) and a metal1 joiner just right of the cell.
+
+proc mos {name type w l nf cx cy d g s b} {
+    box 0 0 0 0
+    set p [sky130::${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p viagl 100
+    magic::gencell sky130::$type $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
+    select clear
+
+    set pfet [string match *pfet* $type]
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set hx [expr {$nf * $pitch / 2.0 + ($pfet ? 0.835 : 0.78)}]
+    if {$l >= 2} { set hx [expr {$pfet ? 1.98 : 1.925}] }
+    set hy [expr {$w / 2.0 + ($pfet ? 1.095 : 0.995)}]
+    set gx [expr {$cx - $hx + ($pfet ? 0.265 : 0.21)}]
+    set jx [expr {$cx + $hx + 0.5}]
+
+    if {$l >= 2} {
+        # one long finger: S/D pads left and right, gate bar on top
+        set gy [expr {$cy + ($pfet ? 0.53 : 0.485)}]
+        rect metal1 [expr {$cx + 0.9}] [expr {$gy - 0.115}] [expr {$cx + 2.4}] [expr {$gy + 0.115}]
+        drop $g [expr {$cx + 2.3}] $gy 0 0.5
+        drop $s [expr {$cx - 1.145}] $cy -1.6 0
+        drop $d [expr {$cx + 1.145}] $cy 2.1 0
+        drop $b $gx [expr {$cy - 0.6}]
+        return
+    }
+
+    # gate bars
+    set top [expr {$cy + $w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+    set x0 [expr {$cx - ($nf - 1) * $pitch / 2.0}]
+    rect metal1 [expr {$x0 - 0.145}] [expr {$top - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
+    if {$l < 0.2 && $nf > 1} {
+        set bot [expr {2 * $cy - $top}]
+        rect metal1 [expr {$x0 - 0.145}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$bot + 0.115}]
+        rect metal1 [expr {$jx - 0.2}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
+    }
+    drop $g $jx $top 0 0.5
+
+    # source and drain bars on metal2
+    set xs [expr {$cx - $nf * $pitch / 2.0}]
+    set ys [expr {$cy - $w / 4.0}]
+    set yd [expr {$cy + $w / 4.0}]
+    rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.25}] [expr {$xs + $nf * $pitch + 0.2}] [expr {$ys + 0.25}]
+    rect metal2 [expr {$xs - 0.2}] [expr {$yd - 0.25}] [expr {$xs + $nf * $pitch + 0.2}] [expr {$yd + 0.25}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$xs + $k * $pitch}]
+        via via1 $x [expr {$k % 2 ? $yd : $ys}] 0.26
+    }
+    foreach f {0.25 0.75} {
+        set k [expr {2 * int($f * $nf / 2.0)}]
+        set x [expr {$xs + ($k + 0.5) * $pitch}]
+        via via2 $x $ys
+        stub $s $x $ys
+        via via2 [expr {$x + 0.8}] $yd
+        stub $d [expr {$x + 0.8}] $yd
+        if {$nf < 8} break
+    }
+    drop $b $gx $cy
+}
+
+# MIM unit centred at cx cy, sideways when flip; returns the top plate's
+# centre. The generator puts the bottom plate's metal4 strip on the right.
+proc mim {name w cx cy {flip 0}} {
+    box 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
+    if {$flip} { sideways }
+    select clear
+}
+
+# ---------------------------------------------------------------- placement
+# The tank's axis is x = 0: TP on the left, TN on the right.
+
+set row_gap 3.0
+
+# PMOS pair
+# MP1 and MP2 as two 200/0.35 units each in A B B A, so that both share one
+# centroid on the axis and see the same gradient; a shorted dummy at each
+# end gives the outer units the same neighbours as the inner ones.
+set yp 0.0
+set unit [expr {40 * 0.64 / 2.0 + 0.835}]
+set dummy [expr {2 * 0.64 / 2.0 + 0.835}]
+set pitch [expr {2 * $unit + 2.0}]
+set i 0
+foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
+    if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
+    mos MP[incr i] sky130_fd_pr__pfet_01v8_lvt 5 0.35 40 $x $yp $d $g vdd vdd
+}
+set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
+mos MPDL sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 [expr {-$xe}] $yp vdd vdd vdd vdd
+mos MPDR sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 $xe $yp vdd vdd vdd vdd
+set edge [expr {$xe + $dummy + 8}]
+dict set columns tp -4.0
+dict set columns tn 4.0
+dict set columns vdd [expr {-$edge - 6}]
+dict set columns vss [expr {$edge + 6}]
+dict set columns ns [expr {-$edge - 9}]
+set y [channel [expr {$yp - 5.6}] {tp tn vdd}]
+
+# NMOS pair, the same A B B A order in 100/0.15 units
+set yn [expr {$y - $row_gap - 4}]
+set unit [expr {20 * 0.48 / 2.0 + 0.78}]
+set dummy [expr {2 * 0.48 / 2.0 + 0.78}]
+set pitch [expr {2 * $unit + 2.0}]
+set i 0
+foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
+    if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
+    mos MN[incr i] sky130_fd_pr__nfet_01v8_lvt 5 0.15 20 $x $yn $d $g ns vss
+}
+set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
+mos MNDL sky130_fd_pr__nfet_01v8_lvt 5 0.15 2 [expr {-$xe}] $yn vss vss vss vss
+mos MNDR sky130_fd_pr__nfet_01v8_lvt 5 0.15 2 $xe $yn vss vss vss vss
+set y [channel [expr {$yn - 4.6}] {tp tn ns vss}]
+
+# tail
+# Two 300/0.5 halves either side of the axis: a gradient across the row
+# moves them by equal and opposite amounts, and both feed the common source.
+set yt [expr {$y - $row_gap - 7}]
+set half [expr {30 * 0.79 / 2.0 + 0.78}]
+mos MTA sky130_fd_pr__nfet_01v8 10 0.5 30 [expr {-$half - 1.5}] $yt ns vtail vss vss
+mos MTB sky130_fd_pr__nfet_01v8 10 0.5 30 [expr {$half + 1.5}] $yt ns vtail vss vss
+set y [channel [expr {$yt - 6.6}] {ns vtail vss}]
+
+# ---------------------------------------------------------------- fixed capacitor
+# The two crossed 13.0 um halves sit on the axis, one above the other and
+# mirrored, so that TP and TN each see one top and one bottom plate. Each
+# plate meets its trunk through via4 straight above it.
+
+set trunk_top 0.0
+proc fixed {name cx cy flip top bottom} {
+    mim $name 13.0 $cx $cy $flip
+    set s [expr {$flip ? -1 : 1}]
+    via via4 [expr {$cx + $s * 1.0}] $cy 1.6
+    rect metal4 [expr {$cx + $s * 6.93}] [expr {$cy - 0.8}] [expr {$cx + $s * 8.6}] [expr {$cy + 0.8}]
+    via via4 [expr {$cx + $s * 7.75}] $cy 1.6
+}
+set ya [expr {$yp + 3.6 + 3.0 + 6.7}]
+set yb [expr {$ya + 13.4 + 2.0}]
+fixed CFA -3.0 $ya 0 tp tn
+fixed CFB 3.0 $yb 1 tn tp
+
+# ---------------------------------------------------------------- bank arrays
+# Each side's 15 units of bits 0 to 3 fill a 4 x 4 common-centroid block:
+# bit 3 on the edges, bit 2 in the corners, bit 1 on one inner diagonal, and
+# bit 0 with a shorted dummy on the other, so bits 1 to 3 share the block's
+# centroid and bit 0 lies half a pitch off it. A ring of shorted dummies
+# gives every active unit the same neighbours, and the TN side is the TP
+# side mirrored about the axis.
+
+set bit_map {
+    {2 3 3 2}
+    {3 1 0 3}
+    {3 D 1 3}
+    {2 3 3 2}
+}
+set px    10.96
+set py    13.1
+set x_in  8.0
+set y_bank [expr {$yb + 6.7 + 2.0 + 8.6 + 4.0}]
+set bank_stubs {}
+foreach {side plate tag} {-1 tp p 1 tn n} {
+    set outer [expr {$x_in + 6 * $px + 0.5}]
+    set strap_x {}
+    for {set r 0} {$r < 6} {incr r} {
+        set cy [expr {$y_bank + $r * $py}]
+        for {set c 0} {$c < 6} {incr c} {
+            set cx [expr {$side * ($x_in + 4.73 + $c * $px)}]
+            set bit D
+            if {$r >= 1 && $r <= 4 && $c >= 1 && $c <= 4} {
+                set bit [lindex $bit_map [expr {4 - $r}] [expr {$c - 1}]]
+            }
+            mim C$tag$r$c 7.6 $cx $cy [expr {$side > 0}]
+            set tx [expr {$cx + $side * 0.73}]
+            if {$bit eq "D"} {
+                rect metal4 [expr {$cx - $side * 2.8}] [expr {$cy - 1.0}] [expr {$cx - $side * 4.3}] [expr {$cy + 1.0}]
+                set net vss
+                set t 4
+            } else {
+                via via4 $tx $cy 1.6
+                lappend strap_x $tx
+                set net b$bit$tag
+                set t $bit
+            }
+            set ty [expr {$cy - 4.75 - $t * 0.9}]
+            rect metal3 [expr {$cx - 0.25}] $ty [expr {$cx + 0.25}] [expr {$cy - 3.9}]
+            via via2 $cx $ty
+        }
+        if {[llength $strap_x]} {
+            set far [expr {$side * [tcl::mathfunc::max {*}[lmap v $strap_x {expr {abs($v)}}]]}]
+            rect metal5 [expr {$far + $side * 0.8}] [expr {$cy - 1.0}] [expr {$side * 4.0}] [expr {$cy + 1.0}]
+            set strap_x {}
+        }
+        foreach t {0 1 2 3 4} {
+            set ty [expr {$cy - 4.75 - $t * 0.9}]
+            set kx [expr {$side * ($outer + 1.5 + $t * 1.0)}]
+            rect metal2 [expr {$side * $x_in}] [expr {$ty - 0.25}] [expr {$kx + $side * 0.3}] [expr {$ty + 0.25}]
+            via via2 $kx $ty
+        }
+    }
+    foreach t {0 1 2 3 4} {
+        set kx [expr {$side * ($outer + 1.5 + $t * 1.0)}]
+        set ty [expr {$y_bank + 5 * $py - 4.75 - $t * 0.9}]
+        rect metal3 [expr {$kx - 0.2}] [expr {$ty + 0.2}] [expr {$kx + 0.2}] [expr {$y_bank - 4.75 - $t * 0.9}]
+        lappend bank_stubs [expr {$t == 4 ? "vss" : "b$t$tag"}] $kx
+    }
+}
+set bank_top_track [expr {$y_bank - 4.75}]
+set trunk_top [expr {$y_bank + 6 * $py}]
+
+# ---------------------------------------------------------------- bank periphery
+# Switches and pull-downs in one row, bias PMOS and kit inverters in the next.
+# Each kit cell sits between well taps, since the hd cells carry none.
+
+dict set columns g0 10.0
+dict set columns g1 13.0
+dict set columns g2 -10.0
+dict set columns g3 -13.0
+
+proc place_mos {name type w l nf d g s b} {
+    global cursor row_y
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    if {$l >= 2} {
+        set left 2.95; set right 3.45
+    } else {
+        set hx [expr {$nf * $pitch / 2.0 + ([string match *pfet* $type] ? 0.835 : 0.78)}]
+        set left [expr {$hx + 0.3}]; set right [expr {$hx + 0.9}]
+    }
+    set cx [expr {$cursor + $left}]
+    mos $name $type $w $l $nf $cx $row_y $d $g $s $b
+    set cursor [expr {$cx + $right + 0.8}]
+}
+
+# kit cell with its lower left at cursor, row_y - 1.36; pins as in the kit's LEF
+array set cell_width {tapvpwrvgnd_1 0.46 inv_1 1.38 inv_2 1.38 inv_4 2.3}
+array set cell_a     {inv_1 {0.485 1.195} inv_2 {0.27 1.2} inv_4 {0.4 1.2}}
+array set cell_y     {inv_1 {0.885 1.9} inv_2 {0.69 1.9} inv_4 {0.73 2.0}}
+proc place_cell {name type {a ""} {y ""}} {
+    global cursor row_y kit cell_width cell_a cell_y
+    set x0 $cursor
+    set y0 [expr {$row_y - 1.36}]
+    box [u $x0] [u $y0] [u $x0] [u $y0]
+    getcell $kit/sky130_fd_sc_hd__$type.mag child 0 0
+    identify $name
+    if {$type eq "tapvpwrvgnd_1"} {
+        if {$a eq "vss"} { drop vss [expr {$x0 + 0.23}] $y0 }
+        if {$a eq "vdd"} { drop vdd [expr {$x0 + 0.23}] [expr {$y0 + 2.72}] 0.5 0 }
+    } else {
+        lassign $cell_a($type) ax ay
+        via mcon [expr {$x0 + $ax}] [expr {$y0 + $ay}] 0.17
+        drop $a [expr {$x0 + $ax}] [expr {$y0 + $ay}]
+        lassign $cell_y($type) yx yy
+        via mcon [expr {$x0 + $yx}] [expr {$y0 + $yy}] 0.17
+        drop $y [expr {$x0 + $yx}] [expr {$y0 + $yy}] 0.5 0
+    }
+    set cursor [expr {$x0 + $cell_width($type)}]
+}
+
+set row_y [expr {$y - $row_gap - 4}]
+set cursor -52.0
+foreach k {0 1 2 3} {
+    set nf [expr {4 << $k}]
+    place_mos S$k sky130_fd_pr__nfet_01v8_lvt 4 0.15 $nf b${k}n g$k b${k}p vss
+    place_mos B${k}P sky130_fd_pr__nfet_01v8 0.42 2 1 b${k}p g$k vss vss
+    place_mos B${k}N sky130_fd_pr__nfet_01v8 0.42 2 1 b${k}n g$k vss vss
+}
+set bank_nets {}
+foreach k {0 1 2 3} { lappend bank_nets b${k}p b${k}n }
+set bank_top [expr {$row_y - 4.6}]
+foreach {net x} $bank_stubs { stub $net $x $bank_top_track }
+set y [channel $bank_top [list vss g0 g1 g2 g3 {*}$bank_nets]]
+
+set row_y [expr {$y - $row_gap - 2}]
+set cursor -52.0
+set drive {0 inv_2 1 inv_2 2 inv_4 3 inv_4}
+foreach k {0 1 2 3} {
+    place_mos P${k}P sky130_fd_pr__pfet_01v8 0.42 2 1 b${k}p g$k tp vdd
+    place_mos P${k}N sky130_fd_pr__pfet_01v8 0.42 2 1 b${k}n g$k tn vdd
+}
+foreach k {0 1 2 3} {
+    set cursor [expr {$cursor + 1.0}]
+    place_cell T${k}A tapvpwrvgnd_1 vss
+    place_cell XD${k}A inv_1 code$k c${k}b
+    place_cell T${k}B tapvpwrvgnd_1
+    place_cell XD${k}B [dict get $drive $k] c${k}b g$k
+    place_cell T${k}C tapvpwrvgnd_1 vdd
+}
+set cursor [expr {$cursor + 1.0}]
+place_cell TKA tapvpwrvgnd_1 vss
+place_cell XK1 inv_1 biasok kickb
+place_cell TKB tapvpwrvgnd_1
+place_cell XK2 inv_1 kickb kick
+place_cell TKC tapvpwrvgnd_1 vdd
+
+# kick capacitor: top plate out on metal4 to the left, bottom plate straight down
+set cx [expr {$cursor + 5.0}]
+mim CK 2.2 $cx $row_y
+rect metal4 [expr {$cx - 1.6}] [expr {$row_y - 0.5}] [expr {$cx - 3.0}] [expr {$row_y + 0.5}]
+via via3 [expr {$cx - 2.8}] $row_y
+stub kick [expr {$cx - 2.8}] $row_y
+stub tp $cx [expr {$row_y - 1.2}]
+foreach {net x} $bank_stubs { stub $net $x $bank_top_track }
+set y [channel [expr {$row_y - 3.0}] [list tp tn vdd vss biasok kickb kick g0 g1 g2 g3 code0 code1 code2 code3 c0b c1b c2b c3b {*}$bank_nets]]
+set bottom $y
+
+# ---------------------------------------------------------------- columns
+# TP and TN rise on 4 um metal5 trunks either side of the axis to the top
+# edge, towards the spiral, at equal length and with only each other and the
+# same plates beside them.
+
+foreach net [dict keys $columns] {
+    set ys [dict get $tracks $net]
+    set cx [dict get $columns $net]
+    set hw [expr {$net in {tp tn} ? 2.0 : 1.0}]
+    set top [expr {$net in {tp tn} ? $trunk_top : [tcl::mathfunc::max {*}$ys] + 0.9}]
+    rect metal5 [expr {$cx - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 0.9}] [expr {$cx + $hw}] $top
+}
+
+# ---------------------------------------------------------------- ports
+# schematic order: tp tn vtail biasok code3 code2 code1 code0 vdd vss
+
+set n 0
+foreach net {tp tn vtail biasok code3 code2 code1 code0 vdd vss} {
+    if {[dict exists $columns $net]} {
+        set cx [dict get $columns $net]
+        set yl [expr {$net in {tp tn} ? $trunk_top - 1.0 : [lindex [dict get $tracks $net] 0]}]
+        rect metal5 [expr {$cx - 0.5}] [expr {$yl - 0.5}] [expr {$cx + 0.5}] [expr {$yl + 0.5}]
+        label $net c metal5
+    } else {
+        set yl [lindex [dict get $tracks $net] 0]
+        set xl [lindex [dict get $track_left $net] 0]
+        rect metal4 $xl [expr {$yl - 0.5}] [expr {$xl + 1.0}] [expr {$yl + 0.5}]
+        label $net c metal4
+    }
+    port make [incr n]
+}
+
+select top cell
+save rantank_core
+gds write $::env(GDS_OUT)
+quit -noprompt
