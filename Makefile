@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 # Magic runs in a fresh folder: a stale .mag of a generated cell stops gds write
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
-	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	rm -rf $@ build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< > magic.log 2>&1
 	@test -s $@
 

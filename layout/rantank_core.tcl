@@ -31,9 +31,17 @@ proc stub {net x y} {
     dict lappend stubs $net [list $x $y]
 }
 
-# via1 on a metal1 point, metal2 pad, via2 0.5 um off, stub down from there
-proc drop {net x y {dx 0} {dy -0.5}} {
+# via1 with metal1 wider than the cut's minimum on every side; over an mcon
+# the metal1 goes first, since metal1 painted later spreads the mcon's li
+proc via1 {x y {mcon 0}} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$mcon} { via mcon $x $y 0.17 }
     via via1 $x $y 0.26
+}
+
+# via1 on a metal1 point, metal2 pad, via2 0.5 um off, stub down from there
+proc drop {net x y {dx 0} {dy -0.5} {mcon 0}} {
+    via1 $x $y $mcon
     rect metal2 [expr {min($x, $x + $dx) - 0.2}] [expr {min($y, $y + $dy) - 0.2}] \
         [expr {max($x, $x + $dx) + 0.2}] [expr {max($y, $y + $dy) + 0.2}]
     via via2 [expr {$x + $dx}] [expr {$y + $dy}]
@@ -101,7 +109,7 @@ proc mos {name type w l nf cx cy d g s b} {
         # one long finger: S/D pads left and right, gate bar on top
         set gy [expr {$cy + ($pfet ? 0.53 : 0.485)}]
         rect metal1 [expr {$cx + 0.9}] [expr {$gy - 0.115}] [expr {$cx + 2.4}] [expr {$gy + 0.115}]
-        drop $g [expr {$cx + 2.3}] $gy 0 0.5
+        drop $g [expr {$cx + 2.3}] [expr {$gy + 0.3}] 0 0.5
         drop $s [expr {$cx - 1.145}] $cy -1.6 0
         drop $d [expr {$cx + 1.145}] $cy 2.1 0
         drop $b $gx [expr {$cy - 0.6}]
@@ -112,11 +120,9 @@ proc mos {name type w l nf cx cy d g s b} {
     set top [expr {$cy + $w / 2.0 + ($pfet ? 0.32 : 0.275)}]
     set x0 [expr {$cx - ($nf - 1) * $pitch / 2.0}]
     rect metal1 [expr {$x0 - 0.145}] [expr {$top - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
-    if {$l < 0.2 && $nf > 1} {
-        set bot [expr {2 * $cy - $top}]
-        rect metal1 [expr {$x0 - 0.145}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$bot + 0.115}]
-        rect metal1 [expr {$jx - 0.2}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
-    }
+    set bot [expr {2 * $cy - $top}]
+    rect metal1 [expr {$x0 - 0.145}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$bot + 0.115}]
+    rect metal1 [expr {$jx - 0.2}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
     drop $g $jx $top 0 0.5
 
     # source and drain bars on metal2
@@ -127,7 +133,7 @@ proc mos {name type w l nf cx cy d g s b} {
     rect metal2 [expr {$xs - 0.2}] [expr {$yd - 0.25}] [expr {$xs + $nf * $pitch + 0.2}] [expr {$yd + 0.25}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xs + $k * $pitch}]
-        via via1 $x [expr {$k % 2 ? $yd : $ys}] 0.26
+        via1 $x [expr {$k % 2 ? $yd : $ys}]
     }
     foreach f {0.25 0.75} {
         set k [expr {2 * int($f * $nf / 2.0)}]
@@ -182,7 +188,7 @@ dict set columns tp -4.0
 dict set columns tn 4.0
 dict set columns vdd [expr {-$edge - 6}]
 dict set columns vss [expr {$edge + 6}]
-dict set columns ns [expr {-$edge - 9}]
+dict set columns ns [expr {-$edge - 10}]
 set y [channel [expr {$yp - 5.6}] {tp tn vdd}]
 
 # NMOS pair, the same A B B A order in 100/0.15 units
@@ -218,7 +224,7 @@ set trunk_top 0.0
 proc fixed {name cx cy flip top bottom} {
     mim $name 13.0 $cx $cy $flip
     set s [expr {$flip ? -1 : 1}]
-    via via4 [expr {$cx + $s * 1.0}] $cy 1.6
+    via via4 [expr {$cx - $s * 1.0}] $cy 1.6
     rect metal4 [expr {$cx + $s * 6.93}] [expr {$cy - 0.8}] [expr {$cx + $s * 8.6}] [expr {$cy + 0.8}]
     via via4 [expr {$cx + $s * 7.75}] $cy 1.6
 }
@@ -242,7 +248,7 @@ set bit_map {
     {2 3 3 2}
 }
 set px    10.96
-set py    13.1
+set py    14.0
 set x_in  8.0
 set y_bank [expr {$yb + 6.7 + 2.0 + 8.6 + 4.0}]
 set bank_stubs {}
@@ -300,9 +306,9 @@ set trunk_top [expr {$y_bank + 6 * $py}]
 # Each kit cell sits between well taps, since the hd cells carry none.
 
 dict set columns g0 10.0
-dict set columns g1 13.0
+dict set columns g1 14.0
 dict set columns g2 -10.0
-dict set columns g3 -13.0
+dict set columns g3 -14.0
 
 proc place_mos {name type w l nf d g s b} {
     global cursor row_y
@@ -334,11 +340,9 @@ proc place_cell {name type {a ""} {y ""}} {
         if {$a eq "vdd"} { drop vdd [expr {$x0 + 0.23}] [expr {$y0 + 2.72}] 0.5 0 }
     } else {
         lassign $cell_a($type) ax ay
-        via mcon [expr {$x0 + $ax}] [expr {$y0 + $ay}] 0.17
-        drop $a [expr {$x0 + $ax}] [expr {$y0 + $ay}]
+        drop $a [expr {$x0 + $ax}] [expr {$y0 + $ay}] 0 -0.5 1
         lassign $cell_y($type) yx yy
-        via mcon [expr {$x0 + $yx}] [expr {$y0 + $yy}] 0.17
-        drop $y [expr {$x0 + $yx}] [expr {$y0 + $yy}] 0.5 0
+        drop $y [expr {$x0 + $yx}] [expr {$y0 + $yy}] 0.5 0 1
     }
     set cursor [expr {$x0 + $cell_width($type)}]
 }
@@ -365,14 +369,14 @@ foreach k {0 1 2 3} {
     place_mos P${k}N sky130_fd_pr__pfet_01v8 0.42 2 1 b${k}n g$k tn vdd
 }
 foreach k {0 1 2 3} {
-    set cursor [expr {$cursor + 1.0}]
+    set cursor [expr {$cursor + 2.0}]
     place_cell T${k}A tapvpwrvgnd_1 vss
     place_cell XD${k}A inv_1 code$k c${k}b
     place_cell T${k}B tapvpwrvgnd_1
     place_cell XD${k}B [dict get $drive $k] c${k}b g$k
     place_cell T${k}C tapvpwrvgnd_1 vdd
 }
-set cursor [expr {$cursor + 1.0}]
+set cursor [expr {$cursor + 2.0}]
 place_cell TKA tapvpwrvgnd_1 vss
 place_cell XK1 inv_1 biasok kickb
 place_cell TKB tapvpwrvgnd_1
@@ -382,9 +386,9 @@ place_cell TKC tapvpwrvgnd_1 vdd
 # kick capacitor: top plate out on metal4 to the left, bottom plate straight down
 set cx [expr {$cursor + 5.0}]
 mim CK 2.2 $cx $row_y
-rect metal4 [expr {$cx - 1.6}] [expr {$row_y - 0.5}] [expr {$cx - 3.0}] [expr {$row_y + 0.5}]
-via via3 [expr {$cx - 2.8}] $row_y
-stub kick [expr {$cx - 2.8}] $row_y
+rect metal4 [expr {$cx - 1.6}] [expr {$row_y - 0.5}] [expr {$cx - 3.9}] [expr {$row_y + 0.5}]
+via via3 [expr {$cx - 3.6}] $row_y
+stub kick [expr {$cx - 3.6}] $row_y
 stub tp $cx [expr {$row_y - 1.2}]
 foreach {net x} $bank_stubs { stub $net $x $bank_top_track }
 set y [channel [expr {$row_y - 3.0}] [list tp tn vdd vss biasok kickb kick g0 g1 g2 g3 code0 code1 code2 code3 c0b c1b c2b c3b {*}$bank_nets]]
