@@ -112,3 +112,12 @@ seq-test:
 	    && grep -qx 'failures = 0' build/seq/rantank_seq_tb.txt \
 	    && grep -qx 'unknown_outputs = 0' build/seq/rantank_seq_tb.txt \
 	    || { echo "seq-test: sequencer bench failed, see build/seq/rantank_seq_tb.txt"; exit 1; }
+
+# ---------------------------------------------------------------- layout view
+
+.PHONY: layout-png
+
+layout-png: doc/rantank_core_layout.png
+
+doc/rantank_core_layout.png: build/gds/rantank_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@ 900

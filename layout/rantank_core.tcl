@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
 # rantank_core.tcl                      Layout of the complementary LC core
 # ----------------------------------------------------------------------------
-# Devices come from the kit's generators; wires are straight rectangles. Each
-# device row gets a channel below it: its terminals drop on metal3 stubs to
+# Each device row has a channel below it: terminals drop on metal3 stubs to
 # one metal4 track per net, and metal5 columns join a net's tracks.
 
 drc off
@@ -11,6 +10,7 @@ cellname rename (UNNAMED) rantank_core
 load rantank_core
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
+# um to internal units
 proc u {x} { return [expr {round($x * 200)}] }
 proc rect {layer x1 y1 x2 y2} {
     box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
@@ -22,8 +22,8 @@ proc via {layer x y {size 0.4}} {
 }
 
 # ---------------------------------------------------------------- channels
-# stubs($net) holds x and top y of each metal3 stub of the current row
 
+# stubs of the current row, x and top y by net
 set stubs [dict create]
 set columns [dict create]
 proc stub {net x y} {
@@ -48,7 +48,7 @@ proc drop {net x y {dx 0} {dy -0.5} {mcon 0}} {
     stub $net [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# tracks from top; a net with a column gets via4 there
+# tracks from top, via4 where a column crosses
 proc channel {top nets} {
     global stubs columns
     set y [expr {$top - 1.2}]
@@ -79,10 +79,9 @@ set tracks [dict create]
 set track_left [dict create]
 
 # ---------------------------------------------------------------- devices
-# A kit MOS centred at cx cy. S/D stripes alternate source (even) and drain
-# (odd) at the generator's pitch; the gates are joined by a metal1 bar over their
-# top contacts (and bottom ones where the generator alternates them at
-# L = 0.15) and a metal1 joiner just right of the cell.
+# Kit MOS centred at cx cy. Its metal1 stripes alternate source (even) and
+# drain (odd). The generator puts gate contacts on both sides, alternating
+# at L = 0.15, so both rows get a metal1 bar and a joiner right of the cell.
 
 proc mos {name type w l nf cx cy d g s b} {
     box 0 0 0 0
@@ -97,6 +96,7 @@ proc mos {name type w l nf cx cy d g s b} {
     move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
     select clear
 
+    # the generator's geometry
     set pfet [string match *pfet* $type]
     set pitch [expr {max($l + 0.29, 0.48)}]
     set hx [expr {$nf * $pitch / 2.0 + ($pfet ? 0.835 : 0.78)}]
@@ -106,7 +106,7 @@ proc mos {name type w l nf cx cy d g s b} {
     set jx [expr {$cx + $hx + 0.5}]
 
     if {$l >= 2} {
-        # one long finger: S/D pads left and right, gate bar on top
+        # one long finger
         set gy [expr {$cy + ($pfet ? 0.53 : 0.485)}]
         rect metal1 [expr {$cx + 0.9}] [expr {$gy - 0.115}] [expr {$cx + 2.4}] [expr {$gy + 0.115}]
         drop $g [expr {$cx + 2.3}] [expr {$gy + 0.3}] 0 0.5
@@ -125,7 +125,7 @@ proc mos {name type w l nf cx cy d g s b} {
     rect metal1 [expr {$jx - 0.2}] [expr {$bot - 0.115}] [expr {$jx + 0.2}] [expr {$top + 0.115}]
     drop $g $jx $top 0 0.5
 
-    # source and drain bars on metal2
+    # source and drain bars
     set xs [expr {$cx - $nf * $pitch / 2.0}]
     set ys [expr {$cy - $w / 4.0}]
     set yd [expr {$cy + $w / 4.0}]
@@ -135,6 +135,7 @@ proc mos {name type w l nf cx cy d g s b} {
         set x [expr {$xs + $k * $pitch}]
         via1 $x [expr {$k % 2 ? $yd : $ys}]
     }
+    # stubs at a quarter and three quarters
     foreach f {0.25 0.75} {
         set k [expr {2 * int($f * $nf / 2.0)}]
         set x [expr {$xs + ($k + 0.5) * $pitch}]
@@ -147,8 +148,8 @@ proc mos {name type w l nf cx cy d g s b} {
     drop $b $gx $cy
 }
 
-# MIM unit centred at cx cy, sideways when flip; returns the top plate's
-# centre. The generator puts the bottom plate's metal4 strip on the right.
+# MIM centred at cx cy, sideways when flip. The generator brings the bottom
+# plate up on a metal4 strip right of the top plate, 0.73 um off centre.
 proc mim {name w cx cy {flip 0}} {
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -165,16 +166,16 @@ proc mim {name w cx cy {flip 0}} {
 # ---------------------------------------------------------------- placement
 # The tank's axis is x = 0: TP on the left, TN on the right.
 
-set row_gap 3.0
+set row_gap 3.0                                 ;# stubs and guard rings clear
 
 # PMOS pair
 # MP1 and MP2 as two 200/0.35 units each in A B B A, so that both share one
 # centroid on the axis and see the same gradient; a shorted dummy at each
 # end gives the outer units the same neighbours as the inner ones.
-set yp 0.0
-set unit [expr {40 * 0.64 / 2.0 + 0.835}]
-set dummy [expr {2 * 0.64 / 2.0 + 0.835}]
-set pitch [expr {2 * $unit + 2.0}]
+set yp    0.0
+set unit  [expr {40 * 0.64 / 2.0 + 0.835}]     ;# half width, 40 fingers of 5 um
+set dummy [expr {2 * 0.64 / 2.0 + 0.835}]      ;# half width, 2 fingers
+set pitch [expr {2 * $unit + 2.0}]             ;# 2 um for the gate joiner
 set i 0
 foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
     if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
@@ -183,17 +184,19 @@ foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr
 set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
 mos MPDL sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 [expr {-$xe}] $yp vdd vdd vdd vdd
 mos MPDR sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 $xe $yp vdd vdd vdd vdd
+
+# metal5 columns
 set edge [expr {$xe + $dummy + 8}]
-dict set columns tp -4.0
-dict set columns tn 4.0
+dict set columns tp  -4.0                      ;# trunks either side of the axis
+dict set columns tn  4.0
 dict set columns vdd [expr {-$edge - 6}]
 dict set columns vss [expr {$edge + 6}]
-dict set columns ns [expr {-$edge - 10}]
+dict set columns ns  [expr {-$edge - 10}]      ;# 1.6 um metal5 spacing to vdd
 set y [channel [expr {$yp - 5.6}] {tp tn vdd}]
 
 # NMOS pair, the same A B B A order in 100/0.15 units
-set yn [expr {$y - $row_gap - 4}]
-set unit [expr {20 * 0.48 / 2.0 + 0.78}]
+set yn    [expr {$y - $row_gap - 4}]
+set unit  [expr {20 * 0.48 / 2.0 + 0.78}]      ;# half width, 20 fingers of 5 um
 set dummy [expr {2 * 0.48 / 2.0 + 0.78}]
 set pitch [expr {2 * $unit + 2.0}]
 set i 0
@@ -209,18 +212,16 @@ set y [channel [expr {$yn - 4.6}] {tp tn ns vss}]
 # tail
 # Two 300/0.5 halves either side of the axis: a gradient across the row
 # moves them by equal and opposite amounts, and both feed the common source.
-set yt [expr {$y - $row_gap - 7}]
-set half [expr {30 * 0.79 / 2.0 + 0.78}]
+set yt   [expr {$y - $row_gap - 7}]
+set half [expr {30 * 0.79 / 2.0 + 0.78}]       ;# half width, 30 fingers of 10 um
 mos MTA sky130_fd_pr__nfet_01v8 10 0.5 30 [expr {-$half - 1.5}] $yt ns vtail vss vss
 mos MTB sky130_fd_pr__nfet_01v8 10 0.5 30 [expr {$half + 1.5}] $yt ns vtail vss vss
 set y [channel [expr {$yt - 6.6}] {ns vtail vss}]
 
 # ---------------------------------------------------------------- fixed capacitor
-# The two crossed 13.0 um halves sit on the axis, one above the other and
-# mirrored, so that TP and TN each see one top and one bottom plate. Each
-# plate meets its trunk through via4 straight above it.
+# The crossed halves sit one above the other, the upper one mirrored, so
+# that each plate lies under its own trunk and meets it through one via4.
 
-set trunk_top 0.0
 proc fixed {name cx cy flip top bottom} {
     mim $name 13.0 $cx $cy $flip
     set s [expr {$flip ? -1 : 1}]
@@ -228,7 +229,7 @@ proc fixed {name cx cy flip top bottom} {
     rect metal4 [expr {$cx + $s * 6.93}] [expr {$cy - 0.8}] [expr {$cx + $s * 8.6}] [expr {$cy + 0.8}]
     via via4 [expr {$cx + $s * 7.75}] $cy 1.6
 }
-set ya [expr {$yp + 3.6 + 3.0 + 6.7}]
+set ya [expr {$yp + 3.6 + 3.0 + 6.7}]          ;# above the PMOS guard rings
 set yb [expr {$ya + 13.4 + 2.0}]
 fixed CFA -3.0 $ya 0 tp tn
 fixed CFB 3.0 $yb 1 tn tp
@@ -247,9 +248,9 @@ set bit_map {
     {3 D 1 3}
     {2 3 3 2}
 }
-set px    10.96
-set py    14.0
-set x_in  8.0
+set px     10.96                               ;# 9.46 um unit, 1.5 um plate spacing
+set py     14.0                                ;# 8 um unit, five tracks, capm.11 to the stubs
+set x_in   8.0                                 ;# clear of the trunks
 set y_bank [expr {$yb + 6.7 + 2.0 + 8.6 + 4.0}]
 set bank_stubs {}
 foreach {side plate tag} {-1 tp p 1 tn n} {
@@ -265,6 +266,8 @@ foreach {side plate tag} {-1 tp p 1 tn n} {
             }
             mim C$tag$r$c 7.6 $cx $cy [expr {$side > 0}]
             set tx [expr {$cx + $side * 0.73}]
+
+            # dummy top plate shorted to its bottom plate
             if {$bit eq "D"} {
                 rect metal4 [expr {$cx - $side * 2.8}] [expr {$cy - 1.0}] [expr {$cx - $side * 4.3}] [expr {$cy + 1.0}]
                 set net vss
@@ -275,15 +278,21 @@ foreach {side plate tag} {-1 tp p 1 tn n} {
                 set net b$bit$tag
                 set t $bit
             }
+
+            # bottom plate down to its track
             set ty [expr {$cy - 4.75 - $t * 0.9}]
             rect metal3 [expr {$cx - 0.25}] $ty [expr {$cx + 0.25}] [expr {$cy - 3.9}]
             via via2 $cx $ty
         }
+
+        # top plates to the trunk
         if {[llength $strap_x]} {
             set far [expr {$side * [tcl::mathfunc::max {*}[lmap v $strap_x {expr {abs($v)}}]]}]
             rect metal5 [expr {$far + $side * 0.8}] [expr {$cy - 1.0}] [expr {$side * 4.0}] [expr {$cy + 1.0}]
             set strap_x {}
         }
+
+        # bit tracks out to the side
         foreach t {0 1 2 3 4} {
             set ty [expr {$cy - 4.75 - $t * 0.9}]
             set kx [expr {$side * ($outer + 1.5 + $t * 1.0)}]
@@ -291,6 +300,8 @@ foreach {side plate tag} {-1 tp p 1 tn n} {
             via via2 $kx $ty
         }
     }
+
+    # bit columns down the side
     foreach t {0 1 2 3 4} {
         set kx [expr {$side * ($outer + 1.5 + $t * 1.0)}]
         set ty [expr {$y_bank + 5 * $py - 4.75 - $t * 0.9}]
@@ -305,11 +316,13 @@ set trunk_top [expr {$y_bank + 6 * $py}]
 # Switches and pull-downs in one row, bias PMOS and kit inverters in the next.
 # Each kit cell sits between well taps, since the hd cells carry none.
 
+# gate columns, paired about the axis like the trunks
 dict set columns g0 10.0
 dict set columns g1 14.0
 dict set columns g2 -10.0
 dict set columns g3 -14.0
 
+# next device at cursor
 proc place_mos {name type w l nf d g s b} {
     global cursor row_y
     set pitch [expr {max($l + 0.29, 0.48)}]
@@ -347,6 +360,7 @@ proc place_cell {name type {a ""} {y ""}} {
     set cursor [expr {$x0 + $cell_width($type)}]
 }
 
+# switches and pull-downs
 set row_y [expr {$y - $row_gap - 4}]
 set cursor -52.0
 foreach k {0 1 2 3} {
@@ -361,6 +375,7 @@ set bank_top [expr {$row_y - 4.6}]
 foreach {net x} $bank_stubs { stub $net $x $bank_top_track }
 set y [channel $bank_top [list vss g0 g1 g2 g3 {*}$bank_nets]]
 
+# bias PMOS
 set row_y [expr {$y - $row_gap - 2}]
 set cursor -52.0
 set drive {0 inv_2 1 inv_2 2 inv_4 3 inv_4}
@@ -368,6 +383,8 @@ foreach k {0 1 2 3} {
     place_mos P${k}P sky130_fd_pr__pfet_01v8 0.42 2 1 b${k}p g$k tp vdd
     place_mos P${k}N sky130_fd_pr__pfet_01v8 0.42 2 1 b${k}n g$k tn vdd
 }
+
+# pin buffers and gate drivers; 2 um apart for the nwell spacing
 foreach k {0 1 2 3} {
     set cursor [expr {$cursor + 2.0}]
     place_cell T${k}A tapvpwrvgnd_1 vss
@@ -376,6 +393,8 @@ foreach k {0 1 2 3} {
     place_cell XD${k}B [dict get $drive $k] c${k}b g$k
     place_cell T${k}C tapvpwrvgnd_1 vdd
 }
+
+# start kick
 set cursor [expr {$cursor + 2.0}]
 place_cell TKA tapvpwrvgnd_1 vss
 place_cell XK1 inv_1 biasok kickb
@@ -383,7 +402,8 @@ place_cell TKB tapvpwrvgnd_1
 place_cell XK2 inv_1 kickb kick
 place_cell TKC tapvpwrvgnd_1 vdd
 
-# kick capacitor: top plate out on metal4 to the left, bottom plate straight down
+# The kick's top plate leaves on metal4 and drops 1.57 um from the capm,
+# past capm.11's 1.34 um to unrelated metal3.
 set cx [expr {$cursor + 5.0}]
 mim CK 2.2 $cx $row_y
 rect metal4 [expr {$cx - 1.6}] [expr {$row_y - 0.5}] [expr {$cx - 3.9}] [expr {$row_y + 0.5}]
@@ -392,23 +412,25 @@ stub kick [expr {$cx - 3.6}] $row_y
 stub tp $cx [expr {$row_y - 1.2}]
 foreach {net x} $bank_stubs { stub $net $x $bank_top_track }
 set y [channel [expr {$row_y - 3.0}] [list tp tn vdd vss biasok kickb kick g0 g1 g2 g3 code0 code1 code2 code3 c0b c1b c2b c3b {*}$bank_nets]]
-set bottom $y
 
 # ---------------------------------------------------------------- columns
-# TP and TN rise on 4 um metal5 trunks either side of the axis to the top
-# edge, towards the spiral, at equal length and with only each other and the
-# same plates beside them.
+# TP and TN run on 4 um metal5 trunks either side of the axis to the top
+# edge, where the spiral's pads are, over the same span, with the gate
+# columns paired beside them.
 
+set tank_bottom [expr {min([tcl::mathfunc::min {*}[dict get $tracks tp]], [tcl::mathfunc::min {*}[dict get $tracks tn]])}]
 foreach net [dict keys $columns] {
     set ys [dict get $tracks $net]
     set cx [dict get $columns $net]
-    set hw [expr {$net in {tp tn} ? 2.0 : 1.0}]
-    set top [expr {$net in {tp tn} ? $trunk_top : [tcl::mathfunc::max {*}$ys] + 0.9}]
-    rect metal5 [expr {$cx - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 0.9}] [expr {$cx + $hw}] $top
+    if {$net in {tp tn}} {
+        rect metal5 [expr {$cx - 2.0}] [expr {$tank_bottom - 0.9}] [expr {$cx + 2.0}] $trunk_top
+    } else {
+        rect metal5 [expr {$cx - 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.9}] [expr {$cx + 1.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.9}]
+    }
 }
 
 # ---------------------------------------------------------------- ports
-# schematic order: tp tn vtail biasok code3 code2 code1 code0 vdd vss
+# in the schematic's order
 
 set n 0
 foreach net {tp tn vtail biasok code3 code2 code1 code0 vdd vss} {
@@ -426,6 +448,7 @@ foreach net {tp tn vtail biasok code3 code2 code1 code0 vdd vss} {
     port make [incr n]
 }
 
+# the GDS wants the saved cell
 select top cell
 save rantank_core
 gds write $::env(GDS_OUT)
