@@ -175,7 +175,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - The duty loop averages CLK once the clock gate's latch is open and the replica before, so every stage of the output path is inside the loop
      - duty bench, ten samples at every corner
-     - 50.68 to 53.11, 50.90 to 53.59 and 51.46 to 53.24 % at tt, slow and fast, every cycle from the release, in the CI run of the README's results table, on the gated last stage of finding 40 (duty, schematic); 49.01 to 54.18 % over the three crossings (`signoff sim bench/crossing.toml duty --samples 10`); before the change 43.41 to 56.12 % at slow
+     - 48.61 to 52.56, 48.86 to 53.10 and 48.76 to 52.85 % at tt, slow and fast, every cycle from the release, in the CI run of the README's results table, on the gated last stage of finding 40 (duty, schematic); 49.01 to 54.18 % over the three crossings (`signoff sim bench/crossing.toml duty --samples 10`); before the change 43.41 to 56.12 % at slow
    * - 27
      - Retiming flip-flops leave a metastable window at slow
      - medium
@@ -259,7 +259,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Duty bench opens the gate 85 ns after EN and judges every CLK cycle from the first
      - duty bench, 10 samples at every corner
-     - 50.68 to 53.11, 50.90 to 53.59 and 51.46 to 53.24 % at tt, slow and fast after the last stage became the gate, against 41.26 to 55.91 % at slow before (duty, schematic)
+     - 50.68 to 53.11, 50.90 to 53.59 and 51.46 to 53.24 % at tt, slow and fast after the last stage became the gate, and 48.61 to 53.10 % over the three corners once the unit-capacitor bank gave the samples other draws, against 41.26 to 55.91 % at slow before (duty, schematic)
    * - 41
      - The retiming flip-flops may have no margin against CK's duty at slow
      - medium

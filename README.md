@@ -18,44 +18,44 @@ rantank is a 2.4 GHz LC oscillator hard macro on SKY130 (sky130A, 1.8 V devices)
 
 ## 1 Results
 
-The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone with an empty HOME (`bash .ci/run`, on the commit that made the benches cheaper, section 4), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. No row is judged on an extracted layout or on the model yet, because neither exists.
+The table below gives every row of the locked limits and the project's own rows. Each figure is from the schematic (leaf cells simulated with junction areas and the estimated wire loads of the top cell), made by one `signoff run signoff/rantank.toml` on a fresh clone with an empty HOME (`bash .ci/run`, on the commit that put the unit-capacitor bank and the READY divider at 1/8 into the schematic), and each can be rerun alone with `signoff sim signoff/rantank.toml BENCH --corner CORNER`. A row with mismatch samples gives the range of its ten samples at that corner. The core is drawn and judged extracted by its own configuration (section 1.8), but the macro's benches still simulate the core's schematic, and no row is judged on the model yet.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| freq_in_band | 2.400 to 2.4835 GHz | 2.4368 | 2.4378 | 2.4337 | tune | met on the schematic |
-| tune_step | at most 83.5 MHz | 32.5 | 38.0 | 29.3 | tune | met on the schematic |
-| wake_time | at most 120 ns | 23.0 | 26.4 | 21.7 | wake | met on the schematic |
-| ready_amplitude | at least 0.5 V | 0.665 | 0.678 | 0.649 | wake | met on the schematic, slow-growth wake |
-| ready_amplitude_mismatch | at least 0.5 V, 10 samples | 1.130 to 1.159 | 1.235 to 1.261 | 1.075 to 1.104 | wake | met on the schematic |
-| settled_amplitude | at least 0.6 V | 1.172 | 1.256 | 1.141 | wake | met on the schematic |
-| freq_at_ready (stretch) | at most 0.2 % | 0.135 | 0.020 | 0.202 | wake | missed at fast on the schematic, gates nothing |
-| duty_cycle | 45 to 55 %, 10 samples, every cycle from the release | 50.68 to 53.11 | 50.90 to 53.59 | 51.46 to 53.24 | duty | met on the schematic |
+| freq_in_band | 2.400 to 2.4835 GHz | 2.4322 | 2.4293 | 2.4325 | tune | met on the schematic |
+| tune_step | at most 83.5 MHz | 32.8 | 37.7 | 29.6 | tune | met on the schematic |
+| wake_time | at most 120 ns | 22.8 | 26.3 | 21.4 | wake | met on the schematic |
+| ready_amplitude | at least 0.5 V | 0.611 | 0.622 | 0.596 | wake | met on the schematic, slow-growth wake |
+| ready_amplitude_mismatch | at least 0.5 V, 10 samples | 1.126 to 1.154 | 1.227 to 1.253 | 1.073 to 1.102 | wake | met on the schematic |
+| settled_amplitude | at least 0.6 V | 1.167 | 1.247 | 1.139 | wake | met on the schematic |
+| freq_at_ready (stretch) | at most 0.2 % | 0.122 | 0.011 | 0.224 | wake | missed at fast on the schematic, gates nothing |
+| duty_cycle | 45 to 55 %, 10 samples, every cycle from the release | 48.61 to 52.56 | 48.86 to 53.10 | 48.76 to 52.85 | duty | met on the schematic |
 | active_current | at most 8 mA, tt | 7.35 | | | power | met on the schematic |
 | powerdown_current | at most 2 uA, fast | | | 0.064 | powerdown | met on the schematic |
-| main_typical | at most 120 ns, tt | 23.0 | | | macro | met on the schematic |
-| main_corners | at most 120 ns | 23.0 | 26.4 | 21.7 | macro | met on the schematic |
-| release_order | at least 0 ns | 75.8 | 72.6 | 77.0 | macro | met on the schematic |
+| main_typical | at most 120 ns, tt | 22.8 | | | macro | met on the schematic |
+| main_corners | at most 120 ns | 22.8 | 26.3 | 21.3 | macro | met on the schematic |
+| release_order | at least 0 ns | 75.7 | 72.6 | 77.4 | macro | met on the schematic |
 | release_duty | 45 to 55 % | 51.2 | 51.8 | 51.9 | macro | met on the schematic, a wake after an 8 ns sleep included |
-| buffer_stability | at least 45 deg | 86.9 | 84.3 | 87.8 | bufloop | met on the schematic |
-| buffer_startup | at most 120 ns | 68.3 | 41.8 | 16.1 | bufstart | met on the schematic |
-| phase_noise (stretch) | at most -110 dBc/Hz, tt | -120.8 | | | noise | met on the schematic, an estimate from .noise |
+| buffer_stability | at least 45 deg | 86.9 | 84.4 | 87.8 | bufloop | met on the schematic |
+| buffer_startup | at most 120 ns | 68.0 | 42.3 | 16.1 | bufstart | met on the schematic |
+| phase_noise (stretch) | at most -110 dBc/Hz, tt | -120.9 | | | noise | met on the schematic, an estimate from .noise |
 | model_agreement | at most 15 % | not measured | not measured | not measured | model | pending, model not built |
 | cycled_ready_amplitude | at least 0.5 V | not measured | not measured | not measured | model | pending, model not built |
 | logic_bench | 0 failures | 0 | | | seq | met (RTL in Icarus) |
 | logic_reset | 0 unknown outputs | 0 | | | seq | met (RTL in Icarus) |
 | flow_violations and slacks | 0 violations, slack at least 0 ns | not measured | | | flow | pending, flow not built |
-| threshold_margin (project) | at most 0.816 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.662 | threshold | met on the schematic |
-| settled_over_threshold (project) | at least 0.916 V, 10 samples | 1.154 to 1.181 | 1.238 to 1.266 | 1.122 to 1.149 | wake | met on the schematic |
-| threshold_floor (project) | at least 0.5 V, 10 samples | 0.634 to 0.671 | 0.638 to 0.676 | 0.625 to 0.662 | threshold | met on the schematic |
-| threshold_hysteresis (project) | at least 20 mV, 10 samples | 65 to 92 | 51 to 78 | 76 to 103 | threshold | met on the schematic |
+| threshold_margin (project) | at most 0.816 V, 10 samples | 0.561 to 0.605 | 0.561 to 0.606 | 0.555 to 0.600 | threshold | met on the schematic |
+| settled_over_threshold (project) | at least 0.916 V, 10 samples | 1.149 to 1.175 | 1.229 to 1.257 | 1.121 to 1.147 | wake | met on the schematic |
+| threshold_floor (project) | at least 0.5 V, 10 samples | 0.561 to 0.605 | 0.561 to 0.606 | 0.555 to 0.600 | threshold | met on the schematic |
+| threshold_hysteresis (project) | at least 20 mV, 10 samples | 64 to 93 | 50 to 78 | 76 to 105 | threshold | met on the schematic |
 | release_sweep (project) | 45 to 55 %, slow | | 51.81 | | release | met on the schematic |
 | release_window (project) | 45 to 55 %, slow | | 51.87 | | window | met on the schematic |
-| bank_node_swing (project) | at most 1.98 V | 1.755 | 1.575 | 1.948 | wake | met on the schematic |
-| bank_node_junction (project) | at most 0.1 V over VDD | -0.045 | -0.045 | -0.032 | wake | met on the schematic |
-| wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.8 to 24.2 | 24.3 to 28.4 | 21.2 to 22.4 | wake | met on the schematic |
-| placed_phase (project) | at most 100 ps | 34.1 | 34.3 | 34.5 | placed | met on the schematic |
+| bank_node_swing (project) | at most 1.98 V | 1.754 | 1.572 | 1.948 | wake | met on the schematic |
+| bank_node_junction (project) | at most 0.1 V over VDD | -0.046 | -0.048 | -0.032 | wake | met on the schematic |
+| wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.5 to 24.2 | 24.1 to 28.4 | 20.7 to 22.1 | wake | met on the schematic |
+| placed_phase (project) | at most 100 ps | 34.2 | 33.9 | 34.7 | placed | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready at fast, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, which is not in the project yet. The mismatch samples of the threshold and wake benches draw in the order of every device of the macro, so the ranges above differ by a few mV from the earlier runs since the clock path changed, while the nominal figures agree within 0.4 mV.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready at fast, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, whose extraction is not yet in the macro's benches. The mismatch samples draw device by device in netlist order, so every instance added to the core or the detector gives the devices after it other draws (rantank design failures, section 1.36). Since the unit-capacitor bank and the divider at 1/8 went in, the duty bench's ten samples read 48.61 to 53.10 % over the three corners, where they read 50.68 to 53.59 % before on the same clock path.
 
 ### 1.1 Crossings
 
@@ -84,14 +84,14 @@ The macro bench wakes the whole macro from power-down for 106 ns, puts it to sle
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| EN to READY (ns) | 23.0 | 26.4 | 21.7 |
-| READY to the first CLK edge (ns) | 75.8 | 72.6 | 77.0 |
-| EN to the first CLK edge, later wake (ns) | 109.7 | 110.1 | 109.6 |
-| EN to the first CLK edge, READY 34 ps after a REFCLK rise (ns) | 117.9 | 121.6 | 117.0 |
-| Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1271 | 1016 | 1511 |
+| EN to READY (ns) | 22.8 | 26.3 | 21.3 |
+| READY to the first CLK edge (ns) | 75.7 | 72.6 | 77.4 |
+| EN to the first CLK edge, later wake (ns) | 109.5 | 110.1 | 109.7 |
+| EN to the first CLK edge, READY 34 ps after a REFCLK rise (ns) | 117.7 | 121.2 | 116.7 |
+| Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1268 | 1016 | 1512 |
 | Worst duty of the first eight CLK cycles (%) | 51.2 | 51.8 | 51.9 |
 
-READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.6 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.81 % and the bisected phase gives 51.87 % (release and window benches, slow, schematic, CI run of the table). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
+READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.2 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.81 % and the bisected phase gives 51.87 % (release and window benches, slow, schematic, CI run of the table). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
 
 ### 1.3 Tuning
 
@@ -100,14 +100,14 @@ The tune bench wakes the macro once for each of the 16 bank codes and measures t
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Code nearest the band centre | 7 | 7 | 7 |
-| Its frequency (GHz) | 2.4368 | 2.4378 | 2.4337 |
-| Codes in band | 3 | 3 | 4 |
-| Range, code 15 to code 0 (GHz) | 2.240 to 2.648 | 2.223 to 2.677 | 2.255 to 2.621 |
-| Largest step (MHz) | 32.5 | 38.0 | 29.3 |
+| Its frequency (GHz) | 2.4322 | 2.4293 | 2.4325 |
+| Codes in band | 3 | 2 | 4 |
+| Range, code 15 to code 0 (GHz) | 2.232 to 2.645 | 2.209 to 2.672 | 2.253 to 2.621 |
+| Largest step (MHz) | 32.8 | 37.7 | 29.6 |
 
 ### 1.4 READY threshold
 
-READY rises when the hold node of the peak detector exceeds vref, a tap of 16 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 8. The ratio was 1/7 until the unit-capacitor bank went in; 1/8 lowers the rising threshold by 53 mV at both hot crossings and leaves 79 mV between the highest of ten samples and the 0.66 V row at the high-resistor crossing (rantank design failures, section 1.36). The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input (13.99 and -13.92 mV at tt, `signoff sim signoff/rantank.toml threshold --corner tt --samples 0`, schematic) and 51 to 104 mV of amplitude over the ten samples of every corner (same CI run as the table).
+READY rises when the hold node of the peak detector exceeds vref, a tap of 16 like res_high_po units between the detector's switched supply and the replica output, vref = vrep + (vdd - vrep) / 8. The ratio was 1/7 until the unit-capacitor bank went in; 1/8 lowers the rising threshold by 53 mV at both hot crossings and leaves 79 mV between the highest of ten samples and the 0.66 V row at the high-resistor crossing (rantank design failures, section 1.36). The threshold is therefore a ratio of like resistors and does not follow the sheet resistance. The comparator's latch trips at a current ratio of 1.5, set by six unit fingers in each cross-coupled device against four in each diode, which gives about +/- 14 mV at its input (13.89 and -13.79 mV at tt, `signoff sim signoff/rantank.toml threshold --corner tt --samples 0`, schematic) and 50 to 105 mV of amplitude over the ten samples of every corner (same CI run as the table).
 
 The threshold bench first wakes the oscillator at the same corner and takes the tank's running common mode from it. It then ramps a differential offset on TP and TN slowly both ways to find the comparator's static trip points, and holds the LO at a ladder of amplitudes to find the detector's output. Each trip point is mapped to an amplitude through that ladder. The figures are in the results table and in section 1.1, and the split of the 0.1 V margin is explained in section 3 of the rantank design review.
 
@@ -119,9 +119,9 @@ CK from the buffer runs through three inverters that switch whenever EN is high,
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Duty from the first released cycle, ten samples (%) | 50.68 to 53.11 | 50.90 to 53.59 | 51.46 to 53.24 |
-| Phase margin (deg) | 86.9 | 84.3 | 87.8 |
-| EN to bias within 10 mV (ns) | 68.3 | 41.8 | 16.1 |
+| Duty from the first released cycle, ten samples (%) | 48.61 to 52.56 | 48.86 to 53.10 | 48.76 to 52.85 |
+| Phase margin (deg) | 86.9 | 84.4 | 87.8 |
+| EN to bias within 10 mV (ns) | 68.0 | 42.3 | 16.1 |
 
 On the clock gate that drove CLK through a NAND and three inverters, with a four-stage replica outside the loop, the same duty bench gave 41.26 to 55.91 % at slow (rantank design failures, section 1.34).
 
@@ -135,17 +135,34 @@ The powerdown bench wakes the macro once, holds EN low for 1.2 us with REFCLK ru
 
 | EN cells | Bias | Core | Detector | Comparator | Buffer | Load replica | Clock gate | Sequencer and and2 | IREF pin | Total |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.35 | 0.26 | 40.1 | 0.15 | 1.40 | 7.40 | 5.49 | 0.70 | 6.80 | 1.01 | 63.7 |
+| 0.35 | 0.26 | 40.2 | 0.15 | 1.40 | 7.40 | 5.49 | 0.70 | 6.81 | 1.01 | 63.7 |
+
+### 1.8 Drawn core
+
+layout/rantank_core.tcl draws the core in Magic from the kit's own device generators and writes build/gds/rantank_core.gds, which `make build` makes and which is never committed. Each pair is split into two units placed A B B A on one row about the tank's axis, with a shorted dummy at each end, and the tail is split into two 300/0.5 halves either side of the axis. The fixed capacitor's two halves are stacked on the axis with crossed plates. Each side's bank is a 4 x 4 common-centroid block of unit capacitors (bit 3 on the edges, bit 2 in the corners, bit 1 and bit 0 on the inner diagonals, with one shorted dummy beside bit 0) inside a ring of shorted dummy units, and the TN bank mirrors the TP bank about the axis. TP and TN run on 4 um metal5 trunks 4 um either side of the axis over the same span. Every kit device has its own guard ring, and the kit inverters sit between tap cells.
+
+Not drawn as the plan asks: the pairs are interleaved by unit, not by finger or as a cross-quad; bit 0 lies half a unit pitch off the bank's centroid; in each routing channel the TP track lies above the TN track, so only the totals of the two nets balance; the bank's switches, pull-downs, bias PMOS and inverters are one row per kind, not mirrored about the axis. The spiral and its pads are outside the block.
+
+signoff/rantank_core.toml judges the core alone (kind analog, the locked core_amplitude row). The core bench drives the extracted core with the spiral model and its feed wires, a 6.0 mA tail from a 100 uA diode, bias-good at 2 ns and code 7. The figures below come from `signoff run signoff/rantank_core.toml` in the CI run of section 4, which the layout joined after the table above was made.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Settled amplitude, extracted core alone (V) | CORE_TT | CORE_SLOW | CORE_FAST |
+
+Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
+
+![rantank_core layout](doc/rantank_core_layout.png)
 
 ## 2 Use
 
-The project needs the tools of the machine it was written on: xschem, ngspice (with d_cosim and Icarus), Icarus Verilog, Yosys, Tcl, GNU make, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the tools of the machine it was written on: xschem, ngspice (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic, Netgen, KLayout (and its Python module for the layout picture), Tcl, GNU make, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the spiral model and the sequencer's views, then runs the macro and placed benches at tt and prints their figures |
+| `make layout-png` | draws doc/rantank_core_layout.png from the core's GDS |
 | `make crossing` | runs the wake, threshold, duty, bufstart, release and window benches at the three corner crossings, with ten samples where a row has them, outside CI |
-| `make test` | builds everything, runs the project's own tests and `signoff run` on every configuration in signoff/ (signoff/rantank.toml and signoff/crossing.toml) |
+| `make test` | builds everything, runs the project's own tests and `signoff run` on every configuration in signoff/ (signoff/rantank.toml, signoff/crossing.toml and signoff/rantank_core.toml) |
 
 The inductor calculator is called as `tclsh inductor/spiral.tcl -turns N -width UM -spacing UM -inner UM [-out FILE]` or `tclsh inductor/spiral.tcl -tank-freq HZ -tank-cap F`, and prints one `name = value` line per figure.
 
@@ -160,10 +177,11 @@ The views are kept one folder each, as listed below.
 | rtl/ | the sequencer in SystemVerilog |
 | inductor/ | the spiral calculator |
 | bench/ | ngspice decks, the command benches and measurement scripts in Tcl, and the sequencer's Icarus testbench |
-| tools/ | conversion of the sequencer's gate-level netlist to SPICE |
-| signoff/ | the sign-off configurations of the macro and of two corner crossings, the locked limits copies and the pending list |
+| layout/ | the Magic script that draws the core |
+| tools/ | conversion of the sequencer's gate-level netlist to SPICE, and the layout picture's generator |
+| signoff/ | the sign-off configurations of the macro, of two corner crossings and of the drawn core, the locked limits copies and the pending list |
 | tests/ | tests of the calculator and of every measurement script, with their cases |
-| doc/ | design review and failures |
+| doc/ | design review, failures and the layout picture |
 
 ## 4 Cost of CI
 
