@@ -163,7 +163,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - high
      - Level shift replaced by a divider of like res_high_po units from the switched supply to the replica output (14 units with the tap at 2/14, then 16 at 2/16 for finding 37); sinks sized for the weak corner; followers 16/0.6 and comparator input pair 32/0.5 for matching
      - threshold bench with ten samples at every corner and at the three crossings
-     - rising threshold 0.640 to 0.693 V at the low resistor crossing; lowest of all runs 0.583 V at ff, 1.62 V, 85 C (make crossing, schematic); 0.617 to 0.671, 0.622 to 0.676 and 0.608 to 0.664 V at tt, slow and fast over ten samples (`signoff run signoff/rantank.toml`, schematic)
+     - with the divider at 2/16, rising threshold 0.576 to 0.623 V at the low resistor crossing and lowest of all runs 0.532 V at ff, 1.62 V, 85 C (`signoff sim bench/crossing.toml wake threshold --samples 10`, schematic); 0.561 to 0.605, 0.561 to 0.606 and 0.555 to 0.600 V at tt, slow and fast over ten samples (`signoff run signoff/rantank.toml`, schematic, CI run of the README's results table)
    * - 25
      - The wake bench reads the settled amplitude as the amplitude at READY, so ready_amplitude cannot fail on a low threshold
      - high
@@ -193,7 +193,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Each off bit's inner nodes are tied to their own tank node through the bias PMOS, so they sit at the tank's DC level
      - wake bench printing the peak of the off bits' inner nodes at code 8, rows bank_node_swing (at most 1.98 V) and bank_node_junction (at most 0.1 V above VDD) at every corner and at the crossings
-     - 1.755, 1.575 and 1.948 V at tt, slow and fast, below the supply, and 1.588, 1.850 and 1.642 V at the three crossings (wake, nominal, schematic); 2.415 V at fast before the change
+     - 1.754, 1.572 and 1.948 V at tt, slow and fast, below the supply, and 1.588, 1.847 and 1.641 V at the three crossings (wake, nominal, schematic, unit-capacitor bank); 2.415 V at fast before the change; the drawn bank's nodes are not yet judged extracted, because the macro's benches still simulate the core's schematic
    * - 30
      - EN to the first CLK edge is not measured at its worst REFCLK phase
      - medium

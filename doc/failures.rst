@@ -135,3 +135,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
    Section 1.27 left the cause of the 23 mV move open. The unit-capacitor bank (7.6 um units with m = 1, 2, 4 and 8, the fixed capacitor as two 13.0 um halves with their plates crossed) was put back into the core on the present schematic, and the threshold bench was run at ff, 1.98 V, 85 C with the high resistor and capacitor corner with ten samples, before and after (`signoff sim signoff/crossing.toml threshold --corner fast_rhigh --samples 10`, schematic). The nominal rising threshold moved from 0.62166 to 0.62132 V, the tank's common mode from 1.4668 to 1.4680 V and the settled amplitude of the threshold bench's wake from 0.8025 to 0.7930 V, because the units' edges add capacitance and the frequency fell by 0.2 %. In each sample the wake's amplitude moved by the same 9 to 10 mV, so the core's own mismatch draws were the same, but the comparator's rising trip point moved from sample to sample by up to 12 mV (sample 9: 22.87 mV before, 10.63 mV after; sample 5: 21.32 and 11.41 mV), and the rising threshold with it, at about 2.7 mV of amplitude per mV of trip point. The mismatch run draws device by device in netlist order, so the added capacitor instance gave the detector and the comparator, which come after the core, other draws. The highest of the ten samples therefore moved from 0.6407 to 0.6336 V on this schematic, where the earlier one moved from 0.637 to 0.660 V; the 23 mV were a different draw of the comparator's offset, and the room that a draw of ten takes from the nominal threshold at that crossing is about 20 to 40 mV.
 
    The room is now made by the divider: vref = vrep + (vdd - vrep) / 8 with two units under the tap and fourteen above, where it was 2 under twelve, the hold-side copy of the divider gained the same two units so that both followers carry the same current, and the divider's compensation capacitor went from 7 to 6.5 um so that its ratio still matches. With the unit-capacitor bank and the new divider, the highest rising threshold over ten samples is 0.5808 V at the high-resistor crossing, 79 mV under the row's 0.66 V, and the lowest at the low-supply crossing is 0.5319 V against the 0.5 V floor (`signoff sim signoff/crossing.toml threshold wake`, schematic). The nominal threshold at both hot crossings fell by 53 mV, to 0.5647 and 0.5689 V, so the threshold hardly follows the supply there; what is left between the two rows is the comparator's offset over the samples, 3 to 18 mV of trip point. The frequency at READY now differs from its settled value by 0.224 % at fast, against 0.202 %, because READY rises earlier in the growth (stretch row freq_at_ready, listed).
+
+1.37 First drawing of the core
+   The first runs of layout/rantank_core.tcl failed LVS and DRC for these reasons, each mended in the script. The finger pitch of the kit's MOS generator was taken as L + 0.33 um, while it is the larger of L + 0.29 and 0.48 um, so the drops onto the drains shorted TP, TN and VDD. A metal2 pad drawn with a negative offset came out 0.1 um thin and left every body tie open. An mcon painted after its metal1 grew its local interconnect to the metal1's size and broke the li spacing, so metal1 now goes first. The bank's rows went from 13.1 to 14 um apart, and the kick capacitor's top-plate drop moved out, for the 1.34 um that a MIM needs to unrelated metal3 (capm.11). Once an edit broke the script, Magic still exited 0 and the earlier GDS stayed in place, so make did not see it; the Makefile now deletes the GDS before Magic runs and checks that a new one was written.

@@ -143,11 +143,11 @@ layout/rantank_core.tcl draws the core in Magic from the kit's own device genera
 
 Not drawn as the plan asks: the pairs are interleaved by unit, not by finger or as a cross-quad; bit 0 lies half a unit pitch off the bank's centroid; in each routing channel the TP track lies above the TN track, so only the totals of the two nets balance; the bank's switches, pull-downs, bias PMOS and inverters are one row per kind, not mirrored about the axis. The spiral and its pads are outside the block.
 
-signoff/rantank_core.toml judges the core alone (kind analog, the locked core_amplitude row). The core bench drives the extracted core with the spiral model and its feed wires, a 6.0 mA tail from a 100 uA diode, bias-good at 2 ns and code 7. The figures below come from `signoff run signoff/rantank_core.toml` in the CI run of section 4, which the layout joined after the table above was made.
+signoff/rantank_core.toml judges the core alone (kind analog, the locked core_amplitude row). The core bench drives the extracted core with the spiral model and its feed wires, a 6.0 mA tail from a 100 uA diode, bias-good at 2 ns and code 7. The figures below come from `signoff run signoff/rantank_core.toml` in the last CI run of section 4, at least 0.6 V being the row.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Settled amplitude, extracted core alone (V) | CORE_TT | CORE_SLOW | CORE_FAST |
+| Settled amplitude, extracted core alone (V) | 1.155 | 1.271 | 1.110 |
 
 Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
 
@@ -185,7 +185,7 @@ The views are kept one folder each, as listed below.
 
 ## 4 Cost of CI
 
-`/usr/bin/time -v bash .ci/run` on a clean clone of the commit that made the benches cheaper, with an empty HOME, on 8 cores, exited 0 in 14.9 minutes and cost 97.0 CPU-minutes (5773.7 s user, 47.5 s system), within the 120 CPU-minutes allowed for the schematic benches. Its longest run was the release sweep at slow, 186 s, within the 6 minutes a run may take. On two cores the same work would take about 50 minutes. The earlier runs of the same command cost 169.7 CPU-minutes (28.5 minutes), then 128.5 (24.2 minutes) without the placed bench and 175.7 (28.2 minutes) with it, on a machine that ran every bench about 30 % slower than the run before on the same circuit; a run that much slower than this one would cost about 126 CPU-minutes, and its longest run would take about 240 s. The table gives each bench's runs, the time of each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of this run and of the second earlier run.
+`/usr/bin/time -v bash .ci/run` on a clean clone of the commit that made the benches cheaper, with an empty HOME, on 8 cores, exited 0 in 14.9 minutes and cost 97.0 CPU-minutes (5773.7 s user, 47.5 s system), within the 120 CPU-minutes allowed for the schematic benches. Its longest run was the release sweep at slow, 186 s, within the 6 minutes a run may take. On two cores the same work would take about 50 minutes. The earlier runs of the same command cost 169.7 CPU-minutes (28.5 minutes), then 128.5 (24.2 minutes) without the placed bench and 175.7 (28.2 minutes) with it, on a machine that ran every bench about 30 % slower than the run before on the same circuit; a run that much slower than this one would cost about 126 CPU-minutes, and its longest run would take about 240 s. Two later runs, on the commits that put in the unit-capacitor bank and then the drawn core's configuration, cost 98.6 CPU-minutes in 15.4 minutes (with other runs on the machine beside it) and 90.9 CPU-minutes in 13.9 minutes (5412.2 s user, 42.6 s system), with the core's three runs at 14 to 15 s each. The table gives each bench's runs, the time of each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of this run and of the second earlier run.
 
 | Configuration | Bench | Runs | Time per run (s) | CPU, this run (min) | CPU, earlier run (min) |
 |---|---|---|---|---|---|
