@@ -149,7 +149,7 @@ signoff/rantank_core.toml judges the core alone (kind analog, the locked core_am
 |---|---|---|---|
 | Settled amplitude, extracted core alone (V) | 1.155 | 1.271 | 1.110 |
 
-Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
+Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). A scratch run of the macro's benches with the extracted core put code 7 at 2.264 GHz and code 0 at 2.409 GHz at tt, and the settled amplitude at 1.107 V against 1.167 V (tune and wake benches, tt, with a layout key for the core added to a copy of signoff/rantank.toml), so the band must be re-centred and the wiring trimmed before the macro's rows can be judged on the drawn core; that is listed as drawn_core. The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
 
 ![rantank_core layout](doc/rantank_core_layout.png)
 
