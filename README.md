@@ -149,6 +149,8 @@ signoff/rantank_core.toml judges the core alone (kind analog, the locked core_am
 |---|---|---|---|
 | Settled amplitude, extracted core alone (V) | 1.155 | 1.271 | 1.110 |
 
+With the bench's reference at 20 uA in place of 100 uA, so that the tail carries 1.2 mA, the same bench reads 0.326 V at slow and the row fails (scratch copy of the core bench, `signoff sim signoff/rantank_core.toml core --corner slow`, extracted).
+
 Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). A scratch run of the macro's benches with the extracted core put code 7 at 2.264 GHz and code 0 at 2.409 GHz at tt, and the settled amplitude at 1.107 V against 1.167 V (tune and wake benches, tt, with a layout key for the core added to a copy of signoff/rantank.toml), so the band must be re-centred and the wiring trimmed before the macro's rows can be judged on the drawn core; that is listed as drawn_core. The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
 
 ![rantank_core layout](doc/rantank_core_layout.png)
@@ -185,7 +187,7 @@ The views are kept one folder each, as listed below.
 
 ## 4 Cost of CI
 
-`/usr/bin/time -v bash .ci/run` on a clean clone of the commit that made the benches cheaper, with an empty HOME, on 8 cores, exited 0 in 14.9 minutes and cost 97.0 CPU-minutes (5773.7 s user, 47.5 s system), within the 120 CPU-minutes allowed for the schematic benches. Its longest run was the release sweep at slow, 186 s, within the 6 minutes a run may take. On two cores the same work would take about 50 minutes. The earlier runs of the same command cost 169.7 CPU-minutes (28.5 minutes), then 128.5 (24.2 minutes) without the placed bench and 175.7 (28.2 minutes) with it, on a machine that ran every bench about 30 % slower than the run before on the same circuit; a run that much slower than this one would cost about 126 CPU-minutes, and its longest run would take about 240 s. Two later runs, on the commits that put in the unit-capacitor bank and then the drawn core's configuration, cost 98.6 CPU-minutes in 15.4 minutes (with other runs on the machine beside it) and 90.9 CPU-minutes in 13.9 minutes (5412.2 s user, 42.6 s system), with the core's three runs at 14 to 15 s each. The table gives each bench's runs, the time of each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of this run and of the second earlier run.
+`/usr/bin/time -v bash .ci/run` on a clean clone of the commit that made the benches cheaper, with an empty HOME, on 8 cores, exited 0 in 14.9 minutes and cost 97.0 CPU-minutes (5773.7 s user, 47.5 s system), within the 120 CPU-minutes allowed for the schematic benches. Its longest run was the release sweep at slow, 186 s, within the 6 minutes a run may take. On two cores the same work would take about 50 minutes. The earlier runs of the same command cost 169.7 CPU-minutes (28.5 minutes), then 128.5 (24.2 minutes) without the placed bench and 175.7 (28.2 minutes) with it, on a machine that ran every bench about 30 % slower than the run before on the same circuit; a run that much slower than this one would cost about 126 CPU-minutes, and its longest run would take about 240 s. Two later runs, on the commits that put in the unit-capacitor bank and then the drawn core's configuration, cost 98.6 CPU-minutes in 15.4 minutes (with other runs on the machine beside it) and 90.9 CPU-minutes in 13.9 minutes (5412.2 s user, 42.6 s system), with the core's three runs at 14 to 15 s each; the run after that, on the commit that only recorded the extracted core's scratch figures, cost 87.3 CPU-minutes in 13.5 minutes, with its longest run 174 s. The table gives each bench's runs, the time of each run on one core while the others ran beside it, taken from the times of its files, and the CPU-minutes of this run and of the second earlier run.
 
 | Configuration | Bench | Runs | Time per run (s) | CPU, this run (min) | CPU, earlier run (min) |
 |---|---|---|---|---|---|
