@@ -83,6 +83,12 @@ set track_left [dict create]
 # drain (odd). The generator puts gate contacts on both sides, alternating
 # at L = 0.15, so both rows get a metal1 bar and a joiner right of the cell.
 
+# half width of a generated MOS, its guard ring included
+proc half_width {type l nf} {
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    return [expr {$nf * $pitch / 2.0 + ([string match *pfet* $type] ? 0.835 : 0.78)}]
+}
+
 proc mos {name type w l nf cx cy d g s b} {
     box 0 0 0 0
     set p [sky130::${type}_defaults]
@@ -99,7 +105,7 @@ proc mos {name type w l nf cx cy d g s b} {
     # the generator's geometry
     set pfet [string match *pfet* $type]
     set pitch [expr {max($l + 0.29, 0.48)}]
-    set hx [expr {$nf * $pitch / 2.0 + ($pfet ? 0.835 : 0.78)}]
+    set hx [half_width $type $l $nf]
     if {$l >= 2} { set hx [expr {$pfet ? 1.98 : 1.925}] }
     set hy [expr {$w / 2.0 + ($pfet ? 1.095 : 0.995)}]
     set gx [expr {$cx - $hx + ($pfet ? 0.265 : 0.21)}]
@@ -168,22 +174,29 @@ proc mim {name w cx cy {flip 0}} {
 
 set row_gap 3.0                                 ;# stubs and guard rings clear
 
+# cross-coupled pair as four units A B B A about the axis, 2 um apart for
+# the gate joiner, with a two-finger dummy tied to the body at each end
+proc pair {prefix type l nf y source body} {
+    set unit  [half_width $type $l $nf]
+    set dummy [half_width $type $l 2]
+    set pitch [expr {2 * $unit + 2.0}]
+    set i 0
+    foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
+        if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
+        mos $prefix[incr i] $type 5 $l $nf $x $y $d $g $source $body
+    }
+    set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
+    mos ${prefix}DL $type 5 $l 2 [expr {-$xe}] $y $body $body $body $body
+    mos ${prefix}DR $type 5 $l 2 $xe $y $body $body $body $body
+    return [list $xe $dummy]
+}
+
 # PMOS pair
 # MP1 and MP2 as two 200/0.35 units each in A B B A, so that both share one
 # centroid on the axis and see the same gradient; a shorted dummy at each
 # end gives the outer units the same neighbours as the inner ones.
-set yp    0.0
-set unit  [expr {40 * 0.64 / 2.0 + 0.835}]     ;# half width, 40 fingers of 5 um
-set dummy [expr {2 * 0.64 / 2.0 + 0.835}]      ;# half width, 2 fingers
-set pitch [expr {2 * $unit + 2.0}]             ;# 2 um for the gate joiner
-set i 0
-foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
-    if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
-    mos MP[incr i] sky130_fd_pr__pfet_01v8_lvt 5 0.35 40 $x $yp $d $g vdd vdd
-}
-set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
-mos MPDL sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 [expr {-$xe}] $yp vdd vdd vdd vdd
-mos MPDR sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 $xe $yp vdd vdd vdd vdd
+set yp 0.0
+lassign [pair MP sky130_fd_pr__pfet_01v8_lvt 0.35 40 $yp vdd vdd] xe dummy
 
 # metal5 columns
 set edge [expr {$xe + $dummy + 8}]
@@ -195,18 +208,8 @@ dict set columns ns  [expr {-$edge - 10}]      ;# 1.6 um metal5 spacing to vdd
 set y [channel [expr {$yp - 5.6}] {tp tn vdd}]
 
 # NMOS pair, the same A B B A order in 100/0.15 units
-set yn    [expr {$y - $row_gap - 4}]
-set unit  [expr {20 * 0.48 / 2.0 + 0.78}]      ;# half width, 20 fingers of 5 um
-set dummy [expr {2 * 0.48 / 2.0 + 0.78}]
-set pitch [expr {2 * $unit + 2.0}]
-set i 0
-foreach {side x} [list A [expr {-1.5 * $pitch}] B [expr {-0.5 * $pitch}] B [expr {0.5 * $pitch}] A [expr {1.5 * $pitch}]] {
-    if {$side eq "A"} { set d tp; set g tn } else { set d tn; set g tp }
-    mos MN[incr i] sky130_fd_pr__nfet_01v8_lvt 5 0.15 20 $x $yn $d $g ns vss
-}
-set xe [expr {1.5 * $pitch + $unit + 2.0 + $dummy}]
-mos MNDL sky130_fd_pr__nfet_01v8_lvt 5 0.15 2 [expr {-$xe}] $yn vss vss vss vss
-mos MNDR sky130_fd_pr__nfet_01v8_lvt 5 0.15 2 $xe $yn vss vss vss vss
+set yn [expr {$y - $row_gap - 4}]
+pair MN sky130_fd_pr__nfet_01v8_lvt 0.15 20 $yn ns vss
 set y [channel [expr {$yn - 4.6}] {tp tn ns vss}]
 
 # tail
@@ -325,11 +328,10 @@ dict set columns g3 -14.0
 # next device at cursor
 proc place_mos {name type w l nf d g s b} {
     global cursor row_y
-    set pitch [expr {max($l + 0.29, 0.48)}]
     if {$l >= 2} {
         set left 2.95; set right 3.45
     } else {
-        set hx [expr {$nf * $pitch / 2.0 + ([string match *pfet* $type] ? 0.835 : 0.78)}]
+        set hx [half_width $type $l $nf]
         set left [expr {$hx + 0.3}]; set right [expr {$hx + 0.9}]
     }
     set cx [expr {$cursor + $left}]
