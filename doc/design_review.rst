@@ -181,7 +181,7 @@ The plan was read against the specification by reviewers with no part in it, in 
      - medium
      - Four retiming flip-flops instead of two, which left the row missed after three recorded attempts, because the latch still samples gate_en at the flip; then the latch made to open the header of the gated last stage (finding 40), so that a late decision opens the header within the last stage's high input phase
      - window bench, bisection of the gate_en delay to 10 fs at slow, project row release_window
-     - 51.87 % at slow, met (window, slow, schematic, CI run of the README's results table); 50.90 to 52.29 % at the three crossings; on the clock gate before, 38.13 % with four flip-flops and 19.8 % with two (release, schematic)
+     - 51.87 % at slow, met (window, slow, schematic, CI run of the README's results table); 50.90 to 52.29 % at the three crossings; on the clock gate before, 38.13 % with four flip-flops and 19.8 % with two (release, schematic), and 31.52 % with a runt when the window bench runs on a scratch copy with that clock gate put back
    * - 28
      - Crossings ran the wake bench alone, one miss unrecorded, and the threshold bench took its common mode from a table keyed by the supply
      - medium

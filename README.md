@@ -91,7 +91,7 @@ The macro bench wakes the whole macro from power-down for 106 ns, puts it to sle
 | Energy from VDD, EN to the first CLK edge, larger wake (pJ) | 1268 | 1016 | 1512 |
 | Worst duty of the first eight CLK cycles (%) | 51.2 | 51.8 | 51.9 |
 
-READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.2 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.81 % and the bisected phase gives 51.87 % (release and window benches, slow, schematic, CI run of the table). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
+READY to the first CLK edge is set by the sequencer, which opens the gate two to three REFCLK periods after READY, and by the clock gate's four retiming flip-flops, so the REFCLK phase moves EN to the first CLK edge by one period. No limit of the specification applies to EN to the first CLK edge, and at the slowest phase it exceeds 120 ns at slow by 1.2 ns. On a scratch copy of the slow run without the NMOS that clears the buffer's precharge timer in power-down, the wake after the 8 ns sleep released CLK at 11.8, 16.6 and 19.5 % and release_duty read 11.82 % (rantank design failures, section 1.31). The release bench sweeps the gate_en edge from a kit flip-flop over one CK period in 20 ps steps at slow, with the tank at 0.5 V differential, and the window bench, on the same circuit, bisects the gate_en delay to 10 fs between 0 and one CK period, to the phase where the first CLK edge moves by one CK period. Since the latch opens the header of the last stage, the sweep's worst first-eight-cycle duty is 51.81 % and the bisected phase gives 51.87 % (release and window benches, slow, schematic, CI run of the table). The window bench fails on the clock gate before that change: with its buffer and clock gate schematics put back in a scratch copy it bisects to a first cycle of 31.52 % with a runt, against the row's 45 % (`signoff sim signoff/rantank.toml window --corner slow --samples 0`, schematic). With CK held near 54.8 % at slow the first retiming flip-flop takes gate_en only after about seven CK cycles, so the retiming has 4 to 6 % of CK duty in hand (rantank design failures, section 1.33, listed as release_ck_duty_high).
 
 ### 1.3 Tuning
 
