@@ -272,6 +272,12 @@ The plan was read against the specification by reviewers with no part in it, in 
      - Close the gate in a CK-low phase before the asynchronous clear, after the specification is built
      - none yet
      - not run, listed as clk_last_pulse
+   * - 43
+     - README called freq_in_band met, though no code reaches 2.400 GHz at fast extracted, and stated neither freq_at_ready's window nor IREF's current
+     - medium
+     - Documents corrected
+     - tune, fast, extracted; wake, tt
+     - 2.389 GHz at code 0; 0.29 % at READY
 
 2 Cases of the second review
 ----------------------------

@@ -138,3 +138,6 @@ Each failure met while designing is kept below with its cause and fix, in the or
 
 1.37 First drawing of the core
    The first runs of layout/rantank_core.tcl failed LVS and DRC for these reasons, each mended in the script. The finger pitch of the kit's MOS generator was taken as L + 0.33 um, while it is the larger of L + 0.29 and 0.48 um, so the drops onto the drains shorted TP, TN and VDD. A metal2 pad drawn with a negative offset came out 0.1 um thin and left every body tie open. An mcon painted after its metal1 grew its local interconnect to the metal1's size and broke the li spacing, so metal1 now goes first. The bank's rows went from 13.1 to 14 um apart, and the kick capacitor's top-plate drop moved out, for the 1.34 um that a MIM needs to unrelated metal3 (capm.11). Once an edit broke the script, Magic still exited 0 and the earlier GDS stayed in place, so make did not see it; the Makefile now deletes the GDS before Magic runs and checks that a new one was written.
+
+1.38 Band at fast on the extracted core, and the frequency at READY's instant
+   The tune bench at fast (ff, 1.98 V, 85 C) on a copy of signoff/rantank.toml with the core's layout key reads 2.389 GHz at code 0, the bank's highest frequency, and no code in band (`signoff sim`, tune, fast, extracted). The band was centred on the schematic's estimated wire loads, and the drawn wiring adds 474 fF to each tank node. Not fixed: the fixed capacitor must shrink first (drawn_core). A copy of the wake deck that also measures the period in which READY rises reads 0.29 % at tt and 0.42 % at fast against the settled frequency, where the row's ten periods after READY read 0.122 and 0.224 % (`signoff sim`, wake, tt and fast, --samples 0, schematic). No fix has been tried (freq_at_ready_fast). The README called freq_in_band met and did not say how freq_at_ready is taken, nor IREF's current; it now does.

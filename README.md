@@ -1,6 +1,6 @@
 # rantank
 
-rantank is a 2.4 GHz LC oscillator hard macro on SKY130 (sky130A, 1.8 V devices) for a duty-cycled receiver. It takes a wake request on EN and delivers a ready, full-amplitude local oscillator within 120 ns, then releases a glitch-free gated clock on CLK. A complementary cross-coupled pair drives an off-core spiral of about 2 nH and a 4-bit MIM bank. A peak detector referenced to a matched replica raises READY through a comparator with hysteresis, at a threshold set by a ratio of like resistors. An AC-coupled inverter buffer squares one tank phase into CK, which runs through three inverters to a last stage whose hvt header the clock gate's latch opens, so CLK is gated in its last stage. A duty-cycle loop sets the buffer's input bias from the average of a copy of that last stage before the release and of CLK after it, and a small SystemVerilog sequencer clocked by the 32 MHz REFCLK opens the gate after READY, or raises TIMEOUT.
+rantank is a 2.4 GHz LC oscillator hard macro on SKY130 (sky130A, 1.8 V devices) for a duty-cycled receiver. It takes a wake request on EN and delivers a ready, full-amplitude local oscillator within 120 ns, then releases a glitch-free gated clock on CLK. IREF must sink a 100 uA reference current, with which every figure below was made; the release and window benches drive the buffer alone and use no reference, and section 1.8 names its one run at 20 uA. A complementary cross-coupled pair drives an off-core spiral of about 2 nH and a 4-bit MIM bank. A peak detector referenced to a matched replica raises READY through a comparator with hysteresis, at a threshold set by a ratio of like resistors. An AC-coupled inverter buffer squares one tank phase into CK, which runs through three inverters to a last stage whose hvt header the clock gate's latch opens, so CLK is gated in its last stage. A duty-cycle loop sets the buffer's input bias from the average of a copy of that last stage before the release and of CLK after it, and a small SystemVerilog sequencer clocked by the 32 MHz REFCLK opens the gate after READY, or raises TIMEOUT.
 
 ```
               IREF            CODE[3:0]
@@ -22,13 +22,13 @@ The table below gives every row of the locked limits and the project's own rows.
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| freq_in_band | 2.400 to 2.4835 GHz | 2.4322 | 2.4293 | 2.4325 | tune | met on the schematic |
+| freq_in_band | 2.400 to 2.4835 GHz | 2.4322 | 2.4293 | 2.4325 | tune | met on the schematic; fails at fast on the extracted core (drawn_core) |
 | tune_step | at most 83.5 MHz | 32.8 | 37.7 | 29.6 | tune | met on the schematic |
 | wake_time | at most 120 ns | 22.8 | 26.3 | 21.4 | wake | met on the schematic |
 | ready_amplitude | at least 0.5 V | 0.611 | 0.622 | 0.596 | wake | met on the schematic, slow-growth wake |
 | ready_amplitude_mismatch | at least 0.5 V, 10 samples | 1.126 to 1.154 | 1.227 to 1.253 | 1.073 to 1.102 | wake | met on the schematic |
 | settled_amplitude | at least 0.6 V | 1.167 | 1.247 | 1.139 | wake | met on the schematic |
-| freq_at_ready (stretch) | at most 0.2 % | 0.122 | 0.011 | 0.224 | wake | missed at fast on the schematic, gates nothing |
+| freq_at_ready (stretch) | at most 0.2 % | 0.122 | 0.011 | 0.224 | wake | taken over the ten periods after READY; at the instant READY rises it fails at tt as well as at fast (freq_at_ready_fast); gates nothing |
 | duty_cycle | 45 to 55 %, 10 samples, every cycle from the release | 48.61 to 52.56 | 48.86 to 53.10 | 48.76 to 52.85 | duty | met on the schematic |
 | active_current | at most 8 mA, tt | 7.35 | | | power | met on the schematic |
 | powerdown_current | at most 2 uA, fast | | | 0.064 | powerdown | met on the schematic |
@@ -55,7 +55,7 @@ The table below gives every row of the locked limits and the project's own rows.
 | wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.5 to 24.2 | 24.1 to 28.4 | 20.7 to 22.1 | wake | met on the schematic |
 | placed_phase (project) | at most 100 ps | 34.2 | 33.9 | 34.7 | placed | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready at fast, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, whose extraction is not yet in the macro's benches. The mismatch samples draw device by device in netlist order, so every instance added to the core or the detector gives the devices after it other draws (rantank design failures, section 1.36). Since the unit-capacitor bank and the divider at 1/8 went in, the duty bench's ten samples read 48.61 to 53.10 % over the three corners, where they read 50.68 to 53.59 % before on the same clock path.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, whose extraction is not yet in the macro's benches and on which freq_in_band fails at fast. The mismatch samples draw device by device in netlist order, so every instance added to the core or the detector gives the devices after it other draws (rantank design failures, section 1.36). Since the unit-capacitor bank and the divider at 1/8 went in, the duty bench's ten samples read 48.61 to 53.10 % over the three corners, where they read 50.68 to 53.59 % before on the same clock path.
 
 ### 1.1 Crossings
 
@@ -151,7 +151,7 @@ signoff/rantank_core.toml judges the core alone (kind analog, the locked core_am
 
 With the bench's reference at 20 uA in place of 100 uA, so that the tail carries 1.2 mA, the same bench reads 0.326 V at slow and the row fails (scratch copy of the core bench, `signoff sim signoff/rantank_core.toml core --corner slow`, extracted).
 
-Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). A scratch run of the macro's benches with the extracted core put code 7 at 2.264 GHz and code 0 at 2.409 GHz at tt, and the settled amplitude at 1.107 V against 1.167 V (tune and wake benches, tt, with a layout key for the core added to a copy of signoff/rantank.toml), so the band must be re-centred and the wiring trimmed before the macro's rows can be judged on the drawn core; that is listed as drawn_core. The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
+Magic's and KLayout's DRC, LVS and the C-only extraction pass. The extracted wiring adds 474 fF to TP and 474 fF to TN to ground and 112 fF between them, and the block is 49,796 um² (the extraction of `signoff run signoff/rantank_core.toml`). A scratch run of the macro's benches with the extracted core put code 7 at 2.264 GHz and code 0 at 2.409 GHz at tt, and the settled amplitude at 1.107 V against 1.167 V (tune and wake benches, tt, with a layout key for the core added to a copy of signoff/rantank.toml), so the band must be re-centred and the wiring trimmed before the macro's rows can be judged on the drawn core; that is listed as drawn_core. On the extracted core no bank code reaches 2.400 GHz at fast (ff, 1.98 V, 85 C), so freq_in_band fails there: code 0, the highest frequency the bank gives, reads 2.389 GHz (`signoff sim` of the tune bench at fast on such a copy of signoff/rantank.toml, extracted core). The layout is shown below (doc/rantank_core_layout.png, made by `make layout-png` from the GDS).
 
 ![rantank_core layout](doc/rantank_core_layout.png)
 
