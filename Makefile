@@ -58,6 +58,8 @@ test: build
 	tclsh tests/sweep.test
 	tclsh tests/window.test
 	tclsh tests/threshold.test
+	@echo "signoff/pending: every row not met and every part not built yet"
+	@cat signoff/pending
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \

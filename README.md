@@ -55,7 +55,7 @@ The table below gives every row of the locked limits and the project's own rows.
 | wake_time_mismatch (project) | at most 120 ns, 10 samples | 21.5 to 24.2 | 24.1 to 28.4 | 20.7 to 22.1 | wake | met on the schematic |
 | placed_phase (project) | at most 100 ps | 34.2 | 33.9 | 34.7 | placed | met on the schematic |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `signoff run` prints. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, whose extraction is not yet in the macro's benches and on which freq_in_band fails at fast. The mismatch samples draw device by device in netlist order, so every instance added to the core or the detector gives the devices after it other draws (rantank design failures, section 1.36). Since the unit-capacitor bank and the divider at 1/8 went in, the duty bench's ten samples read 48.61 to 53.10 % over the three corners, where they read 50.68 to 53.59 % before on the same clock path.
+Every row that is not met, and every part that is not built yet, is listed with its reason in signoff/pending, which `make test` prints in full before the sign-off runs; `signoff run` prints only the rows whose keys name one of its checks. Besides the model, the flow, the datasheet and the planted faults, the list holds the stretch row freq_at_ready, the retiming's margin against CK's duty at slow (release_ck_duty_high), CLK's cut last pulse (clk_last_pulse), and the drawn core, whose extraction is not yet in the macro's benches and on which freq_in_band fails at fast. The mismatch samples draw device by device in netlist order, so every instance added to the core or the detector gives the devices after it other draws (rantank design failures, section 1.36). Since the unit-capacitor bank and the divider at 1/8 went in, the duty bench's ten samples read 48.61 to 53.10 % over the three corners, where they read 50.68 to 53.59 % before on the same clock path.
 
 ### 1.1 Crossings
 
@@ -164,7 +164,7 @@ The project needs the tools of the machine it was written on: xschem, ngspice (w
 | `make` | builds the netlists, the spiral model and the sequencer's views, then runs the macro and placed benches at tt and prints their figures |
 | `make layout-png` | draws doc/rantank_core_layout.png from the core's GDS |
 | `make crossing` | runs the wake, threshold, duty, bufstart, release and window benches at the three corner crossings, with ten samples where a row has them, outside CI |
-| `make test` | builds everything, runs the project's own tests and `signoff run` on every configuration in signoff/ (signoff/rantank.toml, signoff/crossing.toml and signoff/rantank_core.toml) |
+| `make test` | builds everything, runs the project's own tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ (signoff/rantank.toml, signoff/crossing.toml and signoff/rantank_core.toml) |
 
 The inductor calculator is called as `tclsh inductor/spiral.tcl -turns N -width UM -spacing UM -inner UM [-out FILE]` or `tclsh inductor/spiral.tcl -tank-freq HZ -tank-cap F`, and prints one `name = value` line per figure.
 
